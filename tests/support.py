@@ -1,0 +1,37 @@
+import os
+from pathlib import Path
+
+from tiara_sizer import topology
+
+REPO = Path(__file__).resolve().parents[1]
+DESIGN = REPO / "designs" / "pulse_detector.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+VALID_DEVICE = {"w": "1.0", "l": "0.5", "fingers": "1", "multiplier": "1"}
+
+
+def design_text(detector=None, devices=None, extra_devices=()):
+    """TOML for a valid design; an override value of None drops that key or device."""
+    detector_values = {"cell": '"pulse_detector"', "ibias_na": "100"}
+    detector_values.update(detector or {})
+    devices = devices or {}
+
+    lines = ["[detector]"]
+    lines += [f"{key} = {value}" for key, value in detector_values.items() if value is not None]
+
+    for name in [connection.name for connection in topology.DEVICES] + list(extra_devices):
+        overrides = devices.get(name, {})
+        if overrides is None:
+            continue
+        fields = dict(VALID_DEVICE)
+        fields.update(overrides)
+        lines.append("")
+        lines.append(f"[devices.{name}]")
+        lines += [f"{key} = {value}" for key, value in fields.items() if value is not None]
+    return "\n".join(lines) + "\n"
+
+
+def write_design(folder: Path, text: str) -> Path:
+    path = folder / "design.toml"
+    path.write_text(text)
+    return path

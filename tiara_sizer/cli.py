@@ -1,0 +1,72 @@
+import argparse
+import sys
+from pathlib import Path
+
+from tiara_sizer import design, schematic
+
+DEFAULT_DESIGN = "designs/pulse_detector.toml"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="tiara-sizer", description="Size the pulse detector and write its views.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    schematic_command = commands.add_parser("schematic", help="write the xschem schematic and symbol")
+    schematic_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
+    schematic_command.add_argument("--out", default="xschem", help="output folder (default xschem)")
+    schematic_command.set_defaults(run=lambda arguments: write_schematic(arguments.design, arguments.out))
+
+    layout_command = commands.add_parser("layout", help="draw the layout as GDS")
+    layout_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
+    layout_command.add_argument("--out", default="build/gds/pulse_detector.gds", help="GDS file to write")
+    layout_command.set_defaults(run=lambda arguments: write_layout(arguments.design, arguments.out))
+
+    arguments = parser.parse_args(argv)
+
+    try:
+        return arguments.run(arguments)
+    except design.DesignError as error:
+        print(error, file=sys.stderr)
+        return 2
+
+
+def write_schematic(design_path: str, out_dir: str) -> int:
+    loaded = design.load(design_path)
+    try:
+        written = schematic.write(loaded, out_dir, shown_path(design_path))
+    except (OSError, schematic.SchematicError) as error:
+        print(f"tiara-sizer schematic: {error}", file=sys.stderr)
+        return 1
+    for target in written:
+        print(target)
+    return 0
+
+
+def write_layout(design_path: str, out_path: str) -> int:
+    # klayout is imported here so the other commands run without it
+    from tiara_sizer.layout import floorplan, primitives
+
+    loaded = design.load(design_path)
+    target = Path(out_path)
+    try:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        box = floorplan.write(loaded, target)
+    except (OSError, primitives.LayoutError) as error:
+        print(f"tiara-sizer layout: {error}", file=sys.stderr)
+        return 1
+    print(f"{target} ({box.width():.2f} um x {box.height():.2f} um)")
+    return 0
+
+
+def shown_path(path: str) -> str:
+    # The header names the design relative to the working folder, so the
+    # committed files and the rebuilt ones match whichever way it was given.
+    resolved = Path(path).resolve()
+    try:
+        return resolved.relative_to(Path.cwd().resolve()).as_posix()
+    except ValueError:
+        return Path(path).as_posix()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,300 @@
+"""Floorplan and routing of the pulse detector."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .. import topology
+from . import primitives, rules
+from .primitives import LayoutError, Terminal, snap
+
+DEVICE_GAP = 600  # Activ to Activ between strips
+RING_GAP = 600  # strips to the inner edge of their tap ring
+TRACK_PITCH = 420  # Mn.a + Mn.b, rounded up to the grid
+TRACK_WIDTH = rules.METAL_WIDTH
+VIA_REACH = rules.VIA_SIZE // 2 + rules.METAL_ENDCAP_VIA  # metal beyond a via centre at a line end
+CHANNEL_GAP = 500  # ring to the first track
+ROW_GAP = 900  # last track of one row to the first of the next
+LINK_PITCH = 700  # M4 links, whose Metal3 pads must keep apart
+PIN_PITCH = 700
+PIN_PAD = 320
+TAP_PITCH = 1500  # between tap contacts in a ring row
+TOP_CLEARANCE = rules.METAL_WIDTH + rules.METAL_SPACE  # Metal2 stub centres
+BOTTOM_CLEARANCE = max(primitives.STUB_METAL1 + rules.METAL1_SPACE, rules.VIA_SIZE + rules.VIA_SPACE)  # Metal1 stub centres
+
+
+@dataclass
+class Strip:
+    """One Activ strip of the floorplan, one device or an interdigitated pair."""
+    name: str
+    kind: str
+    finger_w: int
+    length: int
+    gates: list
+    diffusions: list
+
+
+@dataclass
+class Row:
+    kind: str
+    strips: list
+    y: int = 0
+    terminals: list = field(default_factory=list)
+    activ_top: int = 0
+    ring_outer: tuple = ()
+
+
+def nm(value_um):
+    return snap(value_um * 1000)
+
+
+def single(device, dummies, mirrored=False):
+    """A strip for one device, with its source on the first diffusion."""
+    diffusions = [device.source if index % 2 == 0 else device.drain for index in range(device.fingers * device.multiplier + 1)]
+    gates = [device.gate] * (device.fingers * device.multiplier)
+    if dummies:
+        if diffusions[0] != diffusions[-1]:
+            raise LayoutError(f"{device.name}: dummies need a source at both ends, so an even finger count")
+        gates = [diffusions[0]] + gates + [diffusions[0]]
+        diffusions = [diffusions[0]] + diffusions + [diffusions[-1]]
+    if mirrored:
+        gates, diffusions = gates[::-1], diffusions[::-1]
+    return Strip(device.name, device.kind, nm(device.finger_w), nm(device.l), gates, diffusions)
+
+
+def interdigitated(first, second):
+    """Two devices on one strip with a shared source, in units of two fingers ordered ABBA, with dummies."""
+    for attribute in ("kind", "source", "l", "finger_w", "fingers", "multiplier"):
+        if getattr(first, attribute) != getattr(second, attribute):
+            raise LayoutError(f"{first.name} and {second.name} differ in {attribute}, so they cannot be interdigitated")
+    fingers = first.fingers * first.multiplier
+    if fingers % 2:
+        raise LayoutError(f"{first.name}: interdigitation needs an even finger count, got {fingers}")
+    source = first.source
+    gates, diffusions = [source], [source, source]
+    for index in range(fingers):
+        device = first if index % 4 in (0, 3) else second
+        gates += [device.gate, device.gate]
+        diffusions += [device.drain, source]
+    gates.append(source)
+    diffusions.append(source)
+    return Strip(f"{first.name}_{second.name}", first.kind, nm(first.finger_w), nm(first.l), gates, diffusions)
+
+
+def rows_of(design):
+    devices = design.devices
+    nmos = [
+        single(devices["bias_diode"], False),
+        single(devices["bias_mirror"], False),
+        single(devices["reset_inverter_down"], False),
+        single(devices["output_down_p"], False),
+        single(devices["trip_load_p"], False),
+        single(devices["input_bias_p"], False),
+        single(devices["cross_n_p"], False),
+        interdigitated(devices["input_p"], devices["input_n"]),
+        single(devices["cross_n_n"], False, mirrored=True),
+        single(devices["input_bias_n"], False, mirrored=True),
+        single(devices["trip_load_n"], False, mirrored=True),
+        single(devices["output_down_n"], False, mirrored=True),
+        single(devices["enable"], True),
+        single(devices["link"], False),
+    ]
+    pmos = [
+        single(devices["damping_diode"], False),
+        single(devices["reset_inverter_up"], False),
+        single(devices["output_up_p"], False),
+        single(devices["trip_p"], False),
+        single(devices["reset_p"], False),
+        single(devices["cross_p_p"], False),
+        interdigitated(devices["damping_p"], devices["damping_n"]),
+        single(devices["cross_p_n"], False, mirrored=True),
+        single(devices["reset_n"], False, mirrored=True),
+        single(devices["trip_n"], False, mirrored=True),
+        single(devices["output_up_n"], False, mirrored=True),
+    ]
+    return [Row("nmos", nmos), Row("pmos", pmos)]
+
+
+def free_positions(start, stop, taken, clearance, pitch):
+    """Tap contact positions in [start, stop], at least clearance from every taken x."""
+    chosen = []
+    taken = sorted(taken)
+    x = start
+    while x <= stop:
+        if all(abs(x - other) >= clearance for other in taken) and (not chosen or x - chosen[-1] >= pitch):
+            chosen.append(x)
+        x += rules.GRID * 10
+    edges = [start - TAP_PITCH] + chosen + [stop + TAP_PITCH]
+    for left, right in zip(edges, edges[1:]):
+        if right - left > 2 * rules.TIE_REACH:
+            raise LayoutError(f"no room for a tap contact between x = {left} and {right} nm")
+    return chosen
+
+
+def place_row(drawing, top, row, index):
+    """Place a row's strips at y = row.y, with its tap ring; returns the ring's outer box."""
+    x = 0
+    heights = []
+    for strip in row.strips:
+        cell, terminals, width = primitives.mos(drawing, strip.name, strip.kind, strip.finger_w, strip.length,
+                                                strip.gates, strip.diffusions)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, row.y)))
+        row.terminals += [Terminal(t.side, t.x + x, t.y + row.y, t.net) for t in terminals]
+        heights.append(primitives.mos_height(strip.finger_w))
+        x += width + DEVICE_GAP
+    row_width = x - DEVICE_GAP
+
+    # ring, clear of the gate heads by Gat.d and of the strips by RING_GAP
+    inner = (-RING_GAP, row.y - RING_GAP, row_width + RING_GAP,
+             row.y + max(heights) + rules.POLY_SPACE_ACTIV + 150)
+    kind = "ptap" if row.kind == "nmos" else "ntap"
+    net = "VSS" if row.kind == "nmos" else "VDD"
+    top_x = [t.x for t in row.terminals if t.side == "top"]
+    bottom_x = [t.x for t in row.terminals if t.side == "bottom"]
+    margin = 500
+    top_contacts = free_positions(inner[0] + margin, inner[2] - margin, top_x, TOP_CLEARANCE, TAP_PITCH)
+    bottom_contacts = free_positions(inner[0] + margin, inner[2] - margin, bottom_x, BOTTOM_CLEARANCE, TAP_PITCH)
+    cell, terminals, outer = primitives.guard_ring(drawing, f"ring_{row.kind}", kind, inner, top_contacts,
+                                                   bottom_contacts, net)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, 0)))
+    row.terminals += terminals
+    row.ring_outer = outer
+
+    if row.kind == "pmos":
+        well = rules.NWELL_ENCLOSE_NTAP
+        drawing.box(top, rules.NWELL, outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
+        # one pSD over the strips and the gaps between them, clear of the ring's NWell ties
+        drawing.box(top, rules.PSD, inner[0] + primitives.TAP_WIDTH // 2, inner[1] + 300, inner[2] - primitives.TAP_WIDTH // 2,
+                    inner[3] - 300)
+    return outer
+
+
+def track_order(nets):
+    """Latch nodes first, next to the row and next to each other, then the rest by name."""
+    first = [net for net in topology.PROBED if net in nets]
+    return first + sorted(net for net in nets if net not in first)
+
+
+@dataclass
+class Channel:
+    metal: int  # track metal: 2 under a row (Metal1 stubs), 3 over it (Metal2 stubs)
+    tracks: dict  # net -> y
+    points: dict  # net -> x of every via on the track
+
+
+def channel(row, side, first_y, step):
+    nets = track_order({t.net for t in row.terminals if t.side == side})
+    tracks = {net: first_y + step * position * TRACK_PITCH for position, net in enumerate(nets)}
+    return Channel(3 if side == "top" else 2, tracks, {net: [] for net in nets})
+
+
+def draw_stubs(drawing, top, row, channels):
+    under, over = channels
+    for terminal in row.terminals:
+        if terminal.side == "top":
+            y = over.tracks[terminal.net]
+            drawing.box(top, rules.METAL2, terminal.x - TRACK_WIDTH // 2, terminal.y, terminal.x + TRACK_WIDTH // 2,
+                        y + VIA_REACH)
+            drawing.centred(top, rules.VIA2, terminal.x, y, rules.VIA_SIZE, rules.VIA_SIZE)
+            over.points[terminal.net].append(terminal.x)
+        else:
+            y = under.tracks[terminal.net]
+            half = primitives.STUB_METAL1 // 2
+            drawing.box(top, rules.METAL1, terminal.x - half, y - VIA_REACH, terminal.x + primitives.STUB_METAL1 - half,
+                        terminal.y)
+            drawing.centred(top, rules.VIA1, terminal.x, y, rules.VIA_SIZE, rules.VIA_SIZE)
+            under.points[terminal.net].append(terminal.x)
+
+
+def link_columns(nets, wanted, low, high):
+    """An x for each net's Metal4 link, near the wanted x and LINK_PITCH from the others."""
+    chosen = {}
+    for net in sorted(nets, key=lambda name: (wanted[name], name)):
+        x = snap(wanted[net])
+        offsets = sorted(range(-(high - low), high - low + 1, rules.GRID * 10), key=abs)
+        for offset in offsets:
+            candidate = x + offset
+            if low <= candidate <= high and all(abs(candidate - other) >= LINK_PITCH for other in chosen.values()):
+                chosen[net] = candidate
+                break
+        else:
+            raise LayoutError(f"no room for the link of {net}")
+    return chosen
+
+
+def build(design):
+    drawing = primitives.Drawing()
+    top = drawing.layout.create_cell(design.cell)
+    rows = rows_of(design)
+    channels = []
+
+    # rows bottom up, each between two channels
+    y_floor = 0
+    for index, row in enumerate(rows):
+        # a dry placement tells the ring size and the nets under the row
+        probe = primitives.Drawing()
+        probe_top = probe.layout.create_cell("probe")
+        probe_row = Row(row.kind, row.strips)
+        outer = place_row(probe, probe_top, probe_row, index)
+        under_count = len({t.net for t in probe_row.terminals if t.side == "bottom"})
+        first_under = y_floor + (under_count - 1) * TRACK_PITCH
+        row.y = first_under + CHANNEL_GAP + (0 - outer[1])
+        outer = place_row(drawing, top, row, index)
+        under = channel(row, "bottom", outer[1] - CHANNEL_GAP, -1)
+        over = channel(row, "top", outer[3] + CHANNEL_GAP, 1)
+        channels.append((under, over))
+        y_floor = max(over.tracks.values()) + ROW_GAP
+        draw_stubs(drawing, top, row, (under, over))
+
+    x_low = min(row.ring_outer[0] for row in rows)
+    x_high = max(row.ring_outer[2] for row in rows)
+
+    # Metal4 links join a net's tracks in different channels
+    flat = [ch for pair in channels for ch in pair]
+    spans = {}
+    for ch in flat:
+        for net, y in ch.tracks.items():
+            spans.setdefault(net, []).append((ch, y))
+    linked = {net for net, places in spans.items() if len(places) > 1}
+    wanted = {net: sum(x for ch, _ in spans[net] for x in ch.points[net]) / sum(len(ch.points[net]) for ch, _ in spans[net])
+              for net in linked}
+    columns = link_columns(linked, wanted, x_low, x_high)
+    for net, x in columns.items():
+        ys = []
+        for ch, y in spans[net]:
+            primitives.via_stack(drawing, top, x, y, ch.metal, 4)
+            ch.points[net].append(x)
+            ys.append(y)
+        drawing.box(top, rules.METAL4, x - TRACK_WIDTH // 2, min(ys) - VIA_REACH, x + TRACK_WIDTH // 2, max(ys) + VIA_REACH)
+
+    # ports on the left, probed latch nodes on the right, each on a Metal1 pad
+    labelled = [(port, True) for port in topology.PORTS] + [(net, False) for net in topology.PROBED]
+    left, right = x_low - 1000, x_high + 1000
+    for number, (net, is_port) in enumerate(labelled):
+        if net not in spans:
+            raise LayoutError(f"the net {net} has no track, so it cannot be labelled")
+        ch, y = min(spans[net], key=lambda place: place[0].metal)
+        x = left - number * PIN_PITCH if is_port else right + number * PIN_PITCH
+        primitives.via_stack(drawing, top, x, y, 1, ch.metal)
+        drawing.centred(top, rules.METAL1, x, y, PIN_PAD, PIN_PAD)
+        if is_port:
+            drawing.centred(top, rules.METAL1_PIN, x, y, PIN_PAD, PIN_PAD)
+        drawing.text(top, rules.METAL1_TEXT, x, y, net)
+        ch.points[net].append(x)
+
+    # tracks, long enough for the metal's minimum area
+    for ch in flat:
+        spec = rules.METALS[ch.metal]
+        for net, y in ch.tracks.items():
+            low, high = min(ch.points[net]), max(ch.points[net])
+            if high - low < 500:
+                middle = snap((low + high) / 2)
+                low, high = middle - 250, middle + 250
+            drawing.box(top, spec, low - VIA_REACH, y - TRACK_WIDTH // 2, high + VIA_REACH, y + TRACK_WIDTH // 2)
+    return drawing, top
+
+
+def write(design, path):
+    drawing, top = build(design)
+    drawing.layout.write(str(path))
+    return top.dbbox()

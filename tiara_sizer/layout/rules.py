@@ -1,0 +1,88 @@
+"""SG13G2 layout rules used by the primitives, in nm, from the kit's SG13G2 Layout Rules."""
+
+GRID = 5  # Grid Rules, 3.1
+
+# layers (number, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+
+METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
+VIAS = {1: VIA1, 2: VIA2, 3: VIA3}
+
+# NWell
+NWELL_WIDTH = 620  # NW.a
+NWELL_SPACE = 620  # NW.b
+NWELL_ENCLOSE_PACTIV = 310  # NW.c
+NWELL_SPACE_NACTIV = 310  # NW.d
+NWELL_ENCLOSE_NTAP = 240  # NW.e
+NWELL_SPACE_PTAP = 240  # NW.f
+
+# Activ
+ACTIV_WIDTH = 150  # Act.a
+ACTIV_SPACE = 210  # Act.b
+ACTIV_EXTENSION = 230  # Act.c
+ACTIV_AREA = 122_000  # Act.d, nm2
+
+# GatPoly
+POLY_WIDTH = 130  # Gat.a
+POLY_SPACE = 180  # Gat.b
+POLY_ENDCAP = 180  # Gat.c
+POLY_SPACE_ACTIV = 70  # Gat.d
+POLY_AREA = 90_000  # Gat.e, nm2
+
+# pSD
+PSD_WIDTH = 310  # pSD.a
+PSD_SPACE = 310  # pSD.b
+PSD_ENCLOSE_PACTIV_NWELL = 180  # pSD.c
+PSD_ENCLOSE_PACTIV_PWELL = 30  # pSD.c1
+PSD_SPACE_NACTIV_PWELL = 180  # pSD.d
+PSD_SPACE_NACTIV_NWELL = 30  # pSD.d1
+PSD_ENCLOSE_PGATE = 300  # pSD.i
+PSD_SPACE_NGATE = 300  # pSD.j
+
+# Cont
+CONT_SIZE = 160  # Cnt.a
+CONT_SPACE = 180  # Cnt.b
+ACTIV_ENCLOSE_CONT = 70  # Cnt.c
+POLY_ENCLOSE_CONT = 70  # Cnt.d
+POLY_CONT_SPACE_ACTIV = 140  # Cnt.e
+ACTIV_CONT_SPACE_POLY = 110  # Cnt.f
+PSD_SPACE_CONT_NSD = 90  # Cnt.g1
+PSD_OVERLAP_CONT = 90  # Cnt.g2
+
+# Metal1
+METAL1_WIDTH = 160  # M1.a
+METAL1_SPACE = 180  # M1.b
+METAL1_ENDCAP_CONT = 50  # M1.c1
+METAL1_AREA = 90_000  # M1.d, nm2
+
+# Metal2 to Metal4
+METAL_WIDTH = 200  # Mn.a
+METAL_SPACE = 210  # Mn.b
+METAL_ENCLOSE_VIA_BELOW = 5  # Mn.c
+METAL_ENDCAP_VIA_BELOW = 50  # Mn.c1
+METAL_AREA = 144_000  # Mn.d, nm2
+
+# Via1 to Via3
+VIA_SIZE = 190  # V1.a, Vn.a
+VIA_SPACE = 220  # V1.b, Vn.b
+METAL1_ENCLOSE_VIA1 = 10  # V1.c
+METAL1_ENDCAP_VIA1 = 50  # V1.c1
+METAL_ENCLOSE_VIA = 5  # Vn.c
+METAL_ENDCAP_VIA = 50  # Vn.c1
+
+# latch-up
+TIE_REACH = 6000  # LU.d, LU.d1: tie Activ beyond its last Cont
