@@ -38,6 +38,7 @@ class Strip:
 class Row:
     kind: str
     strips: list
+    axis: str  # the strip centred on the floorplan's axis, x = 0
     y: int = 0
     terminals: list = field(default_factory=list)
     activ_top: int = 0
@@ -83,6 +84,7 @@ def interdigitated(first, second):
 
 def rows_of(design):
     devices = design.devices
+    # matched devices mirrored about the pair, the unmatched ones at the ends
     nmos = [
         single(devices["bias_diode"], False),
         single(devices["bias_mirror"], False),
@@ -96,8 +98,8 @@ def rows_of(design):
         single(devices["input_bias_n"], False, mirrored=True),
         single(devices["trip_load_n"], False, mirrored=True),
         single(devices["output_down_n"], False, mirrored=True),
-        single(devices["enable"], True),
         single(devices["link"], False),
+        single(devices["enable"], True),
     ]
     pmos = [
         single(devices["damping_diode"], False),
@@ -112,7 +114,7 @@ def rows_of(design):
         single(devices["trip_n"], False, mirrored=True),
         single(devices["output_up_n"], False, mirrored=True),
     ]
-    return [Row("nmos", nmos), Row("pmos", pmos)]
+    return [Row("nmos", nmos, "input_p_input_n"), Row("pmos", pmos, "damping_p_damping_n")]
 
 
 def free_positions(start, stop, taken, clearance, pitch):
@@ -133,7 +135,14 @@ def free_positions(start, stop, taken, clearance, pitch):
 
 def place_row(drawing, top, row, index):
     """Place a row's strips at y = row.y, with its tap ring; returns the ring's outer box."""
-    x = 0
+    widths = [primitives.mos_width(strip.length, len(strip.gates)) for strip in row.strips]
+    names = [strip.name for strip in row.strips]
+    if row.axis not in names:
+        raise LayoutError(f"the {row.kind} row has no strip {row.axis} to centre")
+    centre = names.index(row.axis)
+    x = -(sum(widths[:centre]) + DEVICE_GAP * centre + widths[centre] // 2)
+    x = snap(x)
+    start = x
     heights = []
     for strip in row.strips:
         cell, terminals, width = primitives.mos(drawing, strip.name, strip.kind, strip.finger_w, strip.length,
@@ -142,10 +151,10 @@ def place_row(drawing, top, row, index):
         row.terminals += [Terminal(t.side, t.x + x, t.y + row.y, t.net) for t in terminals]
         heights.append(primitives.mos_height(strip.finger_w))
         x += width + DEVICE_GAP
-    row_width = x - DEVICE_GAP
+    end = x - DEVICE_GAP
 
     # ring, clear of the gate heads by Gat.d and of the strips by RING_GAP
-    inner = (-RING_GAP, row.y - RING_GAP, row_width + RING_GAP,
+    inner = (start - RING_GAP, row.y - RING_GAP, end + RING_GAP,
              row.y + max(heights) + rules.POLY_SPACE_ACTIV + 150)
     kind = "ptap" if row.kind == "nmos" else "ntap"
     net = "VSS" if row.kind == "nmos" else "VDD"
@@ -234,7 +243,7 @@ def build(design):
         # a dry placement tells the ring size and the nets under the row
         probe = primitives.Drawing()
         probe_top = probe.layout.create_cell("probe")
-        probe_row = Row(row.kind, row.strips)
+        probe_row = Row(row.kind, row.strips, row.axis)
         outer = place_row(probe, probe_top, probe_row, index)
         under_count = len({t.net for t in probe_row.terminals if t.side == "bottom"})
         first_under = y_floor + (under_count - 1) * TRACK_PITCH

@@ -146,6 +146,11 @@ def mos(drawing, name, kind, finger_w, length, gates, diffusions):
     return cell, terminals, total
 
 
+def mos_width(length, gate_count):
+    """Activ length of a strip with the given gates."""
+    return 2 * DIFFUSION_END + (gate_count - 1) * DIFFUSION_INNER + gate_count * length
+
+
 def mos_height(finger_w):
     """Top of a strip's gate heads above the bottom of its Activ."""
     return finger_w + HEAD_GAP + HEAD_HEIGHT
