@@ -305,5 +305,7 @@ def build(design):
 
 def write(design, path):
     drawing, top = build(design)
-    drawing.layout.write(str(path))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False  # the same design gives the same bytes
+    drawing.layout.write(str(path), options)
     return top.dbbox()
