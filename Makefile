@@ -8,19 +8,26 @@ DESIGN := designs/$(CELL).toml
 NETLIST_DIR := build/xschem
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all schematic netlist layout test
+.PHONY: all setup schematic netlist layout test
 
-all: netlist layout
+all: setup netlist layout
+
+# the package with its test tools, installed again only when pyproject.toml changes
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	$(PYTHON) -m pip install --quiet ".[test]"
+	mkdir -p build && touch $@
 
 # committed schematic and symbol
-schematic:
+schematic: setup
 	$(TIARA_SIZER) schematic --design $(DESIGN) --out xschem
 
 # xschem reads $$PDK in the kit's xschemrc, and in batch mode it stops
 # unless $$HOME/.xschem exists. It keeps only the last --tcl, so both
 # settings share one. It exits 0 even when a symbol is missing, so the
 # netlist is checked for the subcircuit line and for missing symbols.
-netlist:
+netlist: setup
 	$(TIARA_SIZER) schematic --design $(DESIGN) --out $(NETLIST_DIR)
 	mkdir -p "$(HOME)/.xschem"
 	rm -f $(NETLIST_DIR)/$(CELL).spice
@@ -30,8 +37,8 @@ netlist:
 	grep -q '^\.subckt $(CELL) ' $(NETLIST_DIR)/$(CELL).spice
 	! grep 'IS MISSING' $(NETLIST_DIR)/$(CELL).spice
 
-layout:
+layout: setup
 	$(TIARA_SIZER) layout --design $(DESIGN) --out build/gds/$(CELL).gds
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests

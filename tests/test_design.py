@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from support import DESIGN, design_text, write_design
+from support import FIRST_CUT, DESIGN, design_text, write_design
 from tiara_sizer import design, topology
 
 
@@ -21,8 +21,8 @@ def test_reads_the_pulse_detector():
         )
         assert device.fingers >= 1 and device.multiplier >= 1
 
-    pair = loaded.devices["input_p"]
-    assert (pair.w, pair.l, pair.fingers, pair.multiplier) == (5.0, 2.0, 5, 1)
+    pair = design.load(FIRST_CUT).devices["input_p"]
+    assert (pair.w, pair.l, pair.fingers, pair.multiplier) == (4.0, 2.0, 4, 1)
     assert pair.finger_w == 1.0
 
 

@@ -1,6 +1,6 @@
 import re
 
-from support import DESIGN, REPO, design_text, write_design
+from support import FIRST_CUT, DESIGN, REPO, design_text, write_design
 from tiara_sizer import design, schematic, topology
 
 SOURCE = "designs/pulse_detector.toml"
@@ -69,8 +69,8 @@ def test_sizes_follow_the_design_file(tmp_path):
 
 
 def test_kit_form_of_sizes(tmp_path):
-    sheet, _ = written(tmp_path)
-    assert "{name=Minput_p\nl=2.0u\nw=5.0u\nng=5\nm=1\n" in sheet
+    sheet, _ = written(tmp_path, FIRST_CUT)
+    assert "{name=Minput_p\nl=2.0u\nw=4.0u\nng=4\nm=1\n" in sheet
     assert "{name=Menable\nl=0.13u\nw=2.0u\nng=2\nm=1\n" in sheet
 
 

@@ -1,0 +1,45 @@
+# tiara-sizer
+
+tiara-sizer sizes low-power pulse detectors on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) and takes each design through layout to extracted sign-off. The first block is the peak-polarity detector of a duty-cycled UWB impulse receiver, after "Ultra-Low-Power UWB Impulse Radio Design" (section 3.6 and section 4.13.3).
+
+## The detector
+
+The detector is a regenerative latch that is held just short of regeneration. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains. A cross-coupled PMOS pair closes the latch, and two damping PMOS, biased from IBIAS, keep both latch nodes (LP and LN) near VDD while no signal is present. A burst raises the pair current, the loop gain passes one, and the polarity of the burst decides which latch node falls. Each latch node drives a PMOS trip device with a mirrored load, which trips about 0.1 to 0.2 V below the node's idle level, and an inverter buffers it to a CMOS output. RST pulls both latch nodes back to VDD.
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | RF input, AC-coupled outside, biased inside from IBIAS |
+| OUTP | output | falls for a burst whose first lobe has INP above INN |
+| OUTN | output | falls for a burst of the other sign |
+| RST | input | high clears both outputs and re-arms the latch |
+| EN | input | high enables the input pair |
+| IBIAS | input | reference current into the pin, 100 nA nominal |
+| VDD, VSS | supply | 1.2 V nominal |
+
+The latch nodes LP and LN are labelled on metal in the layout's top cell, so the testbenches can probe them, but they are not ports.
+
+The device sizes are kept in designs/pulse_detector.toml. The schematic in xschem/ and the layout are both written from it by `tiara-sizer`, so a sizing change shows as a diff of the design file and the schematic.
+
+## Building and testing
+
+Run the main job from the repository's root:
+
+    make
+
+It installs the package, writes the schematic and netlists it with xschem into build/xschem/pulse_detector.spice (the LVS reference and the simulated schematic), and draws build/gds/pulse_detector.gds with klayout.db from the project's own primitives.
+
+Run the tests with:
+
+    make test
+
+Sign-off needs the `signoff` command installed on the machine, which runs the kit's DRC, LVS against the xschem netlist, parasitic extraction, and the testbenches in benches/ on the extracted netlist at every corner:
+
+    signoff run signoff/pulse_detector.toml
+
+Only a run whose last line is SIGNOFF PASS is signed off. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
+
+The tools come with the machine: xschem, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. `make` installs the Python package and pytest with pip.
+
+## Layout
+
+tiara_sizer/layout/rules.py holds the kit's layout rules that the primitives use, each named by its rule in the SG13G2 Layout Rules. tiara_sizer/layout/primitives.py draws a MOS strip (fingers, contacted gate heads, optional dummies), tap rings, via stacks and routes, and tiara_sizer/layout/floorplan.py places and routes the detector. NMOS devices sit in one row inside a substrate-tap ring and PMOS devices in a second row inside an NWell with an NWell-tap ring. The input pair and the damping pair are interdigitated in units of two fingers (ABBA) with dummies, and both rows are centred on the pair. The matched devices of the two latch halves are mirrored about that axis, and the unmatched bias, enable and link devices sit at the row ends. Each row has a routing channel above and below it, with one track per net, and Metal4 links join a net's tracks in different channels. No kit PCell or cell is used.
