@@ -40,15 +40,20 @@ def test_every_port_has_a_pin_and_a_label_on_metal1(layout):
         assert not (spot & metal).is_empty(), port
 
 
-def test_latch_nodes_are_labelled_but_not_pins(layout):
+def test_latch_nodes_are_labelled_on_their_own_metal_but_not_pins(layout):
     _, loaded = layout
-    labels = texts(loaded, rules.METAL1_TEXT)
-    pins = db.Region(loaded.top_cell().shapes(loaded.layer(*rules.METAL1_PIN)))
-    for net in topology.PROBED:
-        point = labels[net]
-        spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert (spot & pins).is_empty(), net
-    assert set(labels) == set(topology.PORTS) | set(topology.PROBED)
+    top = loaded.top_cell()
+    pins = db.Region(top.shapes(loaded.layer(*rules.METAL1_PIN)))
+    found = {}
+    for level in (2, 3):
+        metal = db.Region(top.begin_shapes_rec(loaded.layer(*rules.METALS[level])))
+        for net, point in texts(loaded, rules.TEXTS[level]).items():
+            spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            assert not (spot & metal).is_empty(), net
+            assert (spot & pins).is_empty(), net
+            found[net] = level
+    assert set(found) == set(topology.PROBED)
+    assert set(texts(loaded, rules.METAL1_TEXT)) == set(topology.PORTS)
 
 
 # devices
@@ -181,3 +186,38 @@ def test_layout_command_names_a_device_it_cannot_draw(tmp_path, capsys):
     status = cli.main(["layout", "--design", str(path), "--out", str(tmp_path / "out.gds")])
     assert status == 1
     assert "link: finger width 200 nm holds no contact" in capsys.readouterr().err
+
+
+# routing
+
+def test_mirrored_nets_get_lone_tracks():
+    positions = floorplan.track_positions({"VSS", "LN", "DP", "LP", "ABC", "DN"})
+    assert positions == {"LP": 1, "LN": 3, "DP": 5, "DN": 7, "ABC": 9, "VSS": 10}
+
+
+def test_mirrored_links_sit_at_opposite_x():
+    wanted = {"LP": -3_000, "LN": 3_400, "VDD": -2_900}
+    columns = floorplan.link_columns(set(wanted), wanted, -20_000, 20_000, [("LP", "LN")])
+    assert columns["LP"] == -columns["LN"] == -3_200
+    assert all(abs(columns["VDD"] - columns[net]) >= floorplan.LINK_PITCH for net in ("LP", "LN"))
+
+
+def test_links_with_no_room_are_refused():
+    wanted = {"A": 0, "B": 100}
+    with pytest.raises(primitives.LayoutError, match="no room for the link of B"):
+        floorplan.link_columns(set(wanted), wanted, 0, 500)
+
+
+def test_latch_node_wiring_is_mirrored(layout):
+    _, loaded = layout
+    top = loaded.top_cell()
+    labels = {}
+    for level in (2, 3):
+        labels.update({net: (level, point) for net, point in texts(loaded, rules.TEXTS[level]).items()})
+    lengths = {}
+    for net in ("LP", "LN"):
+        level, point = labels[net]
+        metal = db.Region(top.begin_shapes_rec(loaded.layer(*rules.METALS[level]))).merged()
+        piece = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        lengths[net] = piece.area()
+    assert lengths["LP"] == lengths["LN"]

@@ -20,6 +20,8 @@ PIN_PITCH = 700
 PIN_PAD = 320
 TAP_PITCH = 1500  # between tap contacts in a ring row
 TOP_CLEARANCE = rules.METAL_WIDTH + rules.METAL_SPACE  # Metal2 stub centres
+# differential nets whose routes are mirrored and kept off their neighbours
+MIRRORED = (("LP", "LN"), ("DP", "DN"))
 BOTTOM_CLEARANCE = max(primitives.STUB_METAL1 + rules.METAL1_SPACE, rules.VIA_SIZE + rules.VIA_SPACE)  # Metal1 stub centres
 
 
@@ -32,6 +34,7 @@ class Strip:
     length: int
     gates: list
     diffusions: list
+    slot: int = 0  # width kept free for the strip, which is centred in it
 
 
 @dataclass
@@ -84,22 +87,27 @@ def interdigitated(first, second):
 
 def rows_of(design):
     devices = design.devices
-    # matched devices mirrored about the pair, the unmatched ones at the ends
+    # matched devices mirrored about the pair, the enable switch and the source
+    # link beside it in slots of one width, the bias devices at the ends
+    enable = single(devices["enable"], True)
+    link = single(devices["link"], False)
+    slot = max(primitives.mos_width(strip.length, len(strip.gates)) for strip in (enable, link))
+    enable.slot = link.slot = slot
     nmos = [
         single(devices["bias_diode"], False),
         single(devices["bias_mirror"], False),
-        single(devices["reset_inverter_down"], False),
         single(devices["output_down_p"], False),
         single(devices["trip_load_p"], False),
         single(devices["input_bias_p"], False),
         single(devices["cross_n_p"], False),
+        enable,
         interdigitated(devices["input_p"], devices["input_n"]),
+        link,
         single(devices["cross_n_n"], False, mirrored=True),
         single(devices["input_bias_n"], False, mirrored=True),
         single(devices["trip_load_n"], False, mirrored=True),
         single(devices["output_down_n"], False, mirrored=True),
-        single(devices["link"], False),
-        single(devices["enable"], True),
+        single(devices["reset_inverter_down"], False),
     ]
     pmos = [
         single(devices["damping_diode"], False),
@@ -135,7 +143,7 @@ def free_positions(start, stop, taken, clearance, pitch):
 
 def place_row(drawing, top, row, index):
     """Place a row's strips at y = row.y, with its tap ring; returns the ring's outer box."""
-    widths = [primitives.mos_width(strip.length, len(strip.gates)) for strip in row.strips]
+    widths = [max(strip.slot, primitives.mos_width(strip.length, len(strip.gates))) for strip in row.strips]
     names = [strip.name for strip in row.strips]
     if row.axis not in names:
         raise LayoutError(f"the {row.kind} row has no strip {row.axis} to centre")
@@ -144,13 +152,14 @@ def place_row(drawing, top, row, index):
     x = snap(x)
     start = x
     heights = []
-    for strip in row.strips:
+    for strip, slot in zip(row.strips, widths):
         cell, terminals, width = primitives.mos(drawing, strip.name, strip.kind, strip.finger_w, strip.length,
                                                 strip.gates, strip.diffusions)
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, row.y)))
-        row.terminals += [Terminal(t.side, t.x + x, t.y + row.y, t.net) for t in terminals]
+        left = x + snap((slot - width) / 2)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(left, row.y)))
+        row.terminals += [Terminal(t.side, t.x + left, t.y + row.y, t.net) for t in terminals]
         heights.append(primitives.mos_height(strip.finger_w))
-        x += width + DEVICE_GAP
+        x += slot + DEVICE_GAP
     end = x - DEVICE_GAP
 
     # ring, clear of the gate heads by Gat.d and of the strips by RING_GAP
@@ -178,10 +187,14 @@ def place_row(drawing, top, row, index):
     return outer
 
 
-def track_order(nets):
-    """Latch nodes first, next to the row and next to each other, then the rest by name."""
-    first = [net for net in topology.PROBED if net in nets]
-    return first + sorted(net for net in nets if net not in first)
+def track_positions(nets):
+    """Track index of each net; the mirrored nets sit alone, with a free track on each side."""
+    probed = [net for pair in MIRRORED for net in pair if net in nets]
+    positions = {net: 2 * index + 1 for index, net in enumerate(probed)}
+    first = 2 * len(probed) + 1 if probed else 0
+    for index, net in enumerate(sorted(net for net in nets if net not in positions)):
+        positions[net] = first + index
+    return positions
 
 
 @dataclass
@@ -192,9 +205,9 @@ class Channel:
 
 
 def channel(row, side, first_y, step):
-    nets = track_order({t.net for t in row.terminals if t.side == side})
-    tracks = {net: first_y + step * position * TRACK_PITCH for position, net in enumerate(nets)}
-    return Channel(3 if side == "top" else 2, tracks, {net: [] for net in nets})
+    positions = track_positions({t.net for t in row.terminals if t.side == side})
+    tracks = {net: first_y + step * position * TRACK_PITCH for net, position in positions.items()}
+    return Channel(3 if side == "top" else 2, tracks, {net: [] for net in positions})
 
 
 def draw_stubs(drawing, top, row, channels):
@@ -215,10 +228,17 @@ def draw_stubs(drawing, top, row, channels):
             under.points[terminal.net].append(terminal.x)
 
 
-def link_columns(nets, wanted, low, high):
-    """An x for each net's Metal4 link, near the wanted x and LINK_PITCH from the others."""
+def link_columns(nets, wanted, low, high, mirrored=()):
+    """An x for each net's Metal4 link, near the wanted x and LINK_PITCH from the others.
+
+    The nets of a mirrored pair get columns at x and -x, taken first.
+    """
     chosen = {}
-    for net in sorted(nets, key=lambda name: (wanted[name], name)):
+    for left, right in mirrored:
+        if left in nets and right in nets:
+            x = snap(min(-LINK_PITCH / 2, (wanted[left] - wanted[right]) / 2))
+            chosen[left], chosen[right] = x, -x
+    for net in sorted(set(nets) - set(chosen), key=lambda name: (wanted[name], name)):
         x = snap(wanted[net])
         offsets = sorted(range(-(high - low), high - low + 1, rules.GRID * 10), key=abs)
         for offset in offsets:
@@ -245,7 +265,7 @@ def build(design):
         probe_top = probe.layout.create_cell("probe")
         probe_row = Row(row.kind, row.strips, row.axis)
         outer = place_row(probe, probe_top, probe_row, index)
-        under_count = len({t.net for t in probe_row.terminals if t.side == "bottom"})
+        under_count = max(track_positions({t.net for t in probe_row.terminals if t.side == "bottom"}).values()) + 1
         first_under = y_floor + (under_count - 1) * TRACK_PITCH
         row.y = first_under + CHANNEL_GAP + (0 - outer[1])
         outer = place_row(drawing, top, row, index)
@@ -267,7 +287,7 @@ def build(design):
     linked = {net for net, places in spans.items() if len(places) > 1}
     wanted = {net: sum(x for ch, _ in spans[net] for x in ch.points[net]) / sum(len(ch.points[net]) for ch, _ in spans[net])
               for net in linked}
-    columns = link_columns(linked, wanted, x_low, x_high)
+    columns = link_columns(linked, wanted, x_low, x_high, MIRRORED)
     for net, x in columns.items():
         ys = []
         for ch, y in spans[net]:
@@ -276,20 +296,24 @@ def build(design):
             ys.append(y)
         drawing.box(top, rules.METAL4, x - TRACK_WIDTH // 2, min(ys) - VIA_REACH, x + TRACK_WIDTH // 2, max(ys) + VIA_REACH)
 
-    # ports on the left, probed latch nodes on the right, each on a Metal1 pad
-    labelled = [(port, True) for port in topology.PORTS] + [(net, False) for net in topology.PROBED]
-    left, right = x_low - 1000, x_high + 1000
-    for number, (net, is_port) in enumerate(labelled):
+    # ports on Metal1 pads on the left; the latch nodes get a bare label on a track
+    # they already have, because a pad out at the edge would load them
+    left = x_low - 1000
+    for number, net in enumerate(topology.PORTS):
         if net not in spans:
-            raise LayoutError(f"the net {net} has no track, so it cannot be labelled")
+            raise LayoutError(f"the port {net} has no track, so it cannot be labelled")
         ch, y = min(spans[net], key=lambda place: place[0].metal)
-        x = left - number * PIN_PITCH if is_port else right + number * PIN_PITCH
+        x = left - number * PIN_PITCH
         primitives.via_stack(drawing, top, x, y, 1, ch.metal)
         drawing.centred(top, rules.METAL1, x, y, PIN_PAD, PIN_PAD)
-        if is_port:
-            drawing.centred(top, rules.METAL1_PIN, x, y, PIN_PAD, PIN_PAD)
+        drawing.centred(top, rules.METAL1_PIN, x, y, PIN_PAD, PIN_PAD)
         drawing.text(top, rules.METAL1_TEXT, x, y, net)
         ch.points[net].append(x)
+    for net in topology.PROBED:
+        if net not in spans:
+            raise LayoutError(f"the latch node {net} has no track, so it cannot be labelled")
+        ch, y = min(spans[net], key=lambda place: place[0].metal)
+        drawing.text(top, rules.TEXTS[ch.metal], min(ch.points[net]), y, net)
 
     # tracks, long enough for the metal's minimum area
     for ch in flat:
