@@ -6,7 +6,7 @@ The first cut of the peak-polarity detector is sized by hand in designs/pulse_de
 Bias
 ----
 
-Every current is a ratio of IBIAS. The input pair mirrors the diode on IBIAS, and the damping PMOS mirror a PMOS diode fed from a second NMOS mirror of the same diode. In weak inversion the mirrors do not hold their geometric ratios, because the pair's drains sit near 0.8 V while the diode's drain sits at its own gate voltage (about 0.2 V). An ngspice operating point of the first sizing's schematic (a 1 um diode against 5 um per side, mos_tt, 27 C) gave 0.71 uA per side where the geometry gives 0.5 uA, and the same with a 1.2 um diode at ff_hot (mos_ff, 125 C, 1.32 V, 110 nA) gave 0.78 uA per side where the geometry gives 0.37 uA. The first sizing drew 2.20 uA at ff_hot in the first sign-off run, so the diode was widened to 1.45 um and the pair cut to 4 fingers of 1 um per side. The geometric ratios are now 2.76 for the pair side and 1.25 for the damping ratio (damping saturation current over pair-side current).
+Every current is a ratio of IBIAS. The input pair mirrors the diode on IBIAS, and the damping PMOS mirror a PMOS diode fed from a second NMOS mirror of the same diode. In weak inversion the mirrors do not hold their geometric ratios, because the pair's drains sit near 0.8 V while the diode's drain sits at its own gate voltage (about 0.2 V). An ngspice operating point of the first sizing's schematic (a 1 um diode against 5 um per side, mos_tt, 27 C) gave 0.71 uA per side where the geometry gives 0.5 uA, and the same with a 1.2 um diode at ff_hot (mos_ff, 125 C, 1.32 V, 110 nA) gave 0.78 uA per side where the geometry gives 0.37 uA. With the pair cut to 4 fingers of 1 um per side and a 1 um diode, the first sign-off run measured 2.20 uA at ff_hot, so the diode was widened to 1.45 um. The geometric ratios are now 2.76 for the pair side and 1.25 for the damping ratio (damping saturation current over pair-side current).
 
 A quick transient of the first sizing's schematic at tt showed a 30 mV burst moving the latch nodes by only 2 mV, so the first cut is not expected to decide. Finding the window between deaf and unstable is the next step, with the burst testbench.
 
