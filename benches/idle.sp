@@ -22,5 +22,11 @@ tran 100p 201.1n
 meas tran supply avg i(Vdd) from=101.1n to=201.1n
 let current_ua = -supply * 1e6
 echo "current_ua = $&current_ua"
+
+* latch nodes and outputs at the end of the window, to show the idle state held
+meas tran lp_v find v(xdut.lp) at=201n
+meas tran ln_v find v(xdut.ln) at=201n
+meas tran outp_v find v(outp) at=201n
+meas tran outn_v find v(outn) at=201n
 .endc
 .end
