@@ -19,6 +19,8 @@ LINK_PITCH = 700  # M4 links, whose Metal3 pads must keep apart
 PIN_PITCH = 700
 PIN_PAD = 320
 TAP_PITCH = 1500  # between tap contacts in a ring row
+SIDE_CLEARANCE = 500  # ring row contacts to the inner edge of the ring's sides
+HEAD_CLEARANCE = 150  # gate heads to the ring, beyond Gat.d
 TOP_CLEARANCE = rules.METAL_WIDTH + rules.METAL_SPACE  # Metal2 stub centres
 # differential nets whose routes are mirrored and kept off their neighbours
 MIRRORED = (("LP", "LN"), ("DP", "DN"))
@@ -141,7 +143,7 @@ def free_positions(start, stop, taken, clearance, pitch):
     return chosen
 
 
-def place_row(drawing, top, row, index):
+def place_row(drawing, top, row):
     """Place a row's strips at y = row.y, with its tap ring; returns the ring's outer box."""
     widths = [max(strip.slot, primitives.mos_width(strip.length, len(strip.gates))) for strip in row.strips]
     names = [strip.name for strip in row.strips]
@@ -151,7 +153,7 @@ def place_row(drawing, top, row, index):
     x = -(sum(widths[:centre]) + DEVICE_GAP * centre + widths[centre] // 2)
     x = snap(x)
     start = x
-    heights = []
+    heights, finger_widths = [], []
     for strip, slot in zip(row.strips, widths):
         cell, terminals, width = primitives.mos(drawing, strip.name, strip.kind, strip.finger_w, strip.length,
                                                 strip.gates, strip.diffusions)
@@ -159,19 +161,20 @@ def place_row(drawing, top, row, index):
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(left, row.y)))
         row.terminals += [Terminal(t.side, t.x + left, t.y + row.y, t.net) for t in terminals]
         heights.append(primitives.mos_height(strip.finger_w))
+        finger_widths.append(strip.finger_w)
         x += slot + DEVICE_GAP
     end = x - DEVICE_GAP
 
     # ring, clear of the gate heads by Gat.d and of the strips by RING_GAP
     inner = (start - RING_GAP, row.y - RING_GAP, end + RING_GAP,
-             row.y + max(heights) + rules.POLY_SPACE_ACTIV + 150)
+             row.y + max(heights) + rules.POLY_SPACE_ACTIV + HEAD_CLEARANCE)
     kind = "ptap" if row.kind == "nmos" else "ntap"
     net = "VSS" if row.kind == "nmos" else "VDD"
     top_x = [t.x for t in row.terminals if t.side == "top"]
     bottom_x = [t.x for t in row.terminals if t.side == "bottom"]
-    margin = 500
-    top_contacts = free_positions(inner[0] + margin, inner[2] - margin, top_x, TOP_CLEARANCE, TAP_PITCH)
-    bottom_contacts = free_positions(inner[0] + margin, inner[2] - margin, bottom_x, BOTTOM_CLEARANCE, TAP_PITCH)
+    top_contacts = free_positions(inner[0] + SIDE_CLEARANCE, inner[2] - SIDE_CLEARANCE, top_x, TOP_CLEARANCE, TAP_PITCH)
+    bottom_contacts = free_positions(inner[0] + SIDE_CLEARANCE, inner[2] - SIDE_CLEARANCE, bottom_x, BOTTOM_CLEARANCE,
+                                     TAP_PITCH)
     cell, terminals, outer = primitives.guard_ring(drawing, f"ring_{row.kind}", kind, inner, top_contacts,
                                                    bottom_contacts, net)
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, 0)))
@@ -181,9 +184,9 @@ def place_row(drawing, top, row, index):
     if row.kind == "pmos":
         well = rules.NWELL_ENCLOSE_NTAP
         drawing.box(top, rules.NWELL, outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
-        # one pSD over the strips and the gaps between them, clear of the ring's NWell ties
-        drawing.box(top, rules.PSD, inner[0] + primitives.TAP_WIDTH // 2, inner[1] + 300, inner[2] - primitives.TAP_WIDTH // 2,
-                    inner[3] - 300)
+        # one pSD over the strips and the gaps between them, so no pSD notch forms
+        margin = rules.PSD_ENCLOSE_PGATE
+        drawing.box(top, rules.PSD, start - margin, row.y - margin, end + margin, row.y + max(finger_widths) + margin)
     return outer
 
 
@@ -259,16 +262,16 @@ def build(design):
 
     # rows bottom up, each between two channels
     y_floor = 0
-    for index, row in enumerate(rows):
+    for row in rows:
         # a dry placement tells the ring size and the nets under the row
         probe = primitives.Drawing()
         probe_top = probe.layout.create_cell("probe")
         probe_row = Row(row.kind, row.strips, row.axis)
-        outer = place_row(probe, probe_top, probe_row, index)
+        outer = place_row(probe, probe_top, probe_row)
         under_count = max(track_positions({t.net for t in probe_row.terminals if t.side == "bottom"}).values()) + 1
         first_under = y_floor + (under_count - 1) * TRACK_PITCH
         row.y = first_under + CHANNEL_GAP + (0 - outer[1])
-        outer = place_row(drawing, top, row, index)
+        outer = place_row(drawing, top, row)
         under = channel(row, "bottom", outer[1] - CHANNEL_GAP, -1)
         over = channel(row, "top", outer[3] + CHANNEL_GAP, 1)
         channels.append((under, over))
