@@ -221,3 +221,11 @@ def test_latch_node_wiring_is_mirrored(layout):
         piece = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
         lengths[net] = piece.area()
     assert lengths["LP"] == lengths["LN"]
+
+
+def test_two_mirrored_pairs_keep_their_links_apart():
+    wanted = {"LP": -3_000, "LN": 3_000, "DP": -3_100, "DN": 3_100}
+    columns = floorplan.link_columns(set(wanted), wanted, -20_000, 20_000, [("LP", "LN"), ("DP", "DN")])
+    assert columns["LP"] == -columns["LN"] and columns["DP"] == -columns["DN"]
+    xs = sorted(columns.values())
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= floorplan.LINK_PITCH

@@ -22,6 +22,8 @@ TAP_PITCH = 1500  # between tap contacts in a ring row
 SIDE_CLEARANCE = 500  # ring row contacts to the inner edge of the ring's sides
 HEAD_CLEARANCE = 150  # gate heads to the ring, beyond Gat.d
 TOP_CLEARANCE = rules.METAL_WIDTH + rules.METAL_SPACE  # Metal2 stub centres
+TIE_NETS = {"nmos": "VSS", "pmos": "VDD"}
+
 # differential nets whose routes are mirrored and kept off their neighbours
 MIRRORED = (("LP", "LN"), ("DP", "DN"))
 BOTTOM_CLEARANCE = max(primitives.STUB_METAL1 + rules.METAL1_SPACE, rules.VIA_SIZE + rules.VIA_SPACE)  # Metal1 stub centres
@@ -169,7 +171,7 @@ def place_row(drawing, top, row):
     inner = (start - RING_GAP, row.y - RING_GAP, end + RING_GAP,
              row.y + max(heights) + rules.POLY_SPACE_ACTIV + HEAD_CLEARANCE)
     kind = "ptap" if row.kind == "nmos" else "ntap"
-    net = "VSS" if row.kind == "nmos" else "VDD"
+    net = TIE_NETS[row.kind]
     top_x = [t.x for t in row.terminals if t.side == "top"]
     bottom_x = [t.x for t in row.terminals if t.side == "bottom"]
     top_contacts = free_positions(inner[0] + SIDE_CLEARANCE, inner[2] - SIDE_CLEARANCE, top_x, TOP_CLEARANCE, TAP_PITCH)
@@ -237,16 +239,25 @@ def link_columns(nets, wanted, low, high, mirrored=()):
     The nets of a mirrored pair get columns at x and -x, taken first.
     """
     chosen = {}
+
+    def clear(x):
+        return low <= x <= high and all(abs(x - other) >= LINK_PITCH for other in chosen.values())
+
     for left, right in mirrored:
         if left in nets and right in nets:
-            x = snap(min(-LINK_PITCH / 2, (wanted[left] - wanted[right]) / 2))
-            chosen[left], chosen[right] = x, -x
+            start = snap(min(-LINK_PITCH / 2, (wanted[left] - wanted[right]) / 2))
+            for x in range(start, low - 1, -rules.GRID * 10):
+                if clear(x) and clear(-x):
+                    chosen[left], chosen[right] = x, -x
+                    break
+            else:
+                raise LayoutError(f"no room for the mirrored links of {left} and {right}")
     for net in sorted(set(nets) - set(chosen), key=lambda name: (wanted[name], name)):
         x = snap(wanted[net])
         offsets = sorted(range(-(high - low), high - low + 1, rules.GRID * 10), key=abs)
         for offset in offsets:
             candidate = x + offset
-            if low <= candidate <= high and all(abs(candidate - other) >= LINK_PITCH for other in chosen.values()):
+            if clear(candidate):
                 chosen[net] = candidate
                 break
         else:
@@ -263,15 +274,14 @@ def build(design):
     # rows bottom up, each between two channels
     y_floor = 0
     for row in rows:
-        # a dry placement tells the ring size and the nets under the row
-        probe = primitives.Drawing()
-        probe_top = probe.layout.create_cell("probe")
-        probe_row = Row(row.kind, row.strips, row.axis)
-        outer = place_row(probe, probe_top, probe_row)
-        under_count = max(track_positions({t.net for t in probe_row.terminals if t.side == "bottom"}).values()) + 1
-        first_under = y_floor + (under_count - 1) * TRACK_PITCH
-        row.y = first_under + CHANNEL_GAP + (0 - outer[1])
+        # the channel under the row holds every diffusion net and the ring's tie net
+        under_nets = {net for strip in row.strips for net in strip.diffusions} | {TIE_NETS[row.kind]}
+        under_count = max(track_positions(under_nets).values()) + 1
+        ring_bottom = RING_GAP + primitives.TAP_WIDTH
+        row.y = y_floor + (under_count - 1) * TRACK_PITCH + CHANNEL_GAP + ring_bottom
         outer = place_row(drawing, top, row)
+        if outer[1] != row.y - ring_bottom:
+            raise LayoutError(f"the {row.kind} ring's bottom is not where its channel was planned")
         under = channel(row, "bottom", outer[1] - CHANNEL_GAP, -1)
         over = channel(row, "top", outer[3] + CHANNEL_GAP, 1)
         channels.append((under, over))
