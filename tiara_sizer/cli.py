@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tiara_sizer import design, schematic
+from tiara_sizer import design, measure, schematic
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
 
@@ -20,6 +20,11 @@ def main(argv=None) -> int:
     layout_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
     layout_command.add_argument("--out", default="build/gds/pulse_detector.gds", help="GDS file to write")
     layout_command.set_defaults(run=lambda arguments: write_layout(arguments.design, arguments.out))
+
+    measure_command = commands.add_parser("measure", help="print a testbench's figures from the waveforms of its run")
+    measure_command.add_argument("bench", choices=sorted(BENCH_FIGURES), help="the testbench")
+    measure_command.add_argument("--dir", help="the run folder (default $SIGNOFF_DIR)")
+    measure_command.set_defaults(run=lambda arguments: print_figures(arguments.bench, arguments.dir))
 
     arguments = parser.parse_args(argv)
 
@@ -55,6 +60,20 @@ def write_layout(design_path: str, out_path: str) -> int:
         print(f"tiara-sizer layout: {error}", file=sys.stderr)
         return 1
     print(f"{target} ({box.width():.2f} um x {box.height():.2f} um)")
+    return 0
+
+
+BENCH_FIGURES = {"burst": measure.burst_figures, "enable": measure.enable_figures}
+
+
+def print_figures(bench: str, folder) -> int:
+    try:
+        figures, _ = BENCH_FIGURES[bench](measure.run_folder(folder))
+        lines = [measure.format_figure(name, value) for name, value in figures.items()]
+    except measure.MeasureError as error:
+        print(f"tiara-sizer measure {bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     return 0
 
 

@@ -1,0 +1,67 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from support import FIRST_CUT, PDK_ROOT, REPO
+from tiara_sizer import design, measure, schematic
+
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+# ngspice's own measures of the same run, beside the deck's control script
+CHECKS = """\
+let latch = v(xdut.ln) - v(xdut.lp)
+meas tran fall_pos when v(outp)=0.6 fall=1 from=101.1n
+meas tran fall_neg when v(outn)=0.6 fall=1 from=252.2n
+meas tran latch_start find latch at=101.1n
+meas tran latch_high max latch from=101.1n to=121.1n
+echo "check_decision_pos_ns = $&fall_pos"
+echo "check_decision_neg_ns = $&fall_neg"
+echo "check_start = $&latch_start"
+echo "check_high = $&latch_high"
+"""
+
+
+def test_burst_figures_match_ngspice_measures(tmp_path, xschem):
+    # the first cut decides a 480 mV burst at tt well inside the 20 ns window
+    out = tmp_path / "xschem"
+    schematic.write(design.load(FIRST_CUT), out, "tests/cases/first_cut.toml")
+    xschem("-n", "-s", "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(out), str(out / "pulse_detector.sch"))
+
+    deck = (REPO / "benches" / "burst.sp").read_text()
+    deck = deck.replace(".param amplitude=30m", ".param amplitude=480m")
+    deck = deck.replace(".endc", CHECKS + ".endc")
+    title, body = deck.split("\n", 1)
+    header = [
+        title,
+        f".lib {MODELS}/models/cornerMOSlv.lib mos_tt",
+        ".temp 27",
+        ".param vdd=1.2 iref=100n",
+        f".include {out}/pulse_detector.spice",
+    ]
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "run.sp").write_text("\n".join(header) + "\n" + body)
+    shutil.copy(MODELS / ".spiceinit", run / ".spiceinit")
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    checks = dict(re.findall(r"^(check_\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    assert len(checks) == 4, result.stdout
+
+    figures, decisions = measure.burst_figures(run)
+
+    assert figures["polarity_ok"] == 1, decisions
+    onset = {"pos": 101.1e-9, "neg": 252.2e-9}
+    for sign in ("pos", "neg"):
+        expected = (float(checks[f"check_decision_{sign}_ns"]) - onset[sign]) * 1e9
+        assert 3 < expected < 20
+        assert figures[f"decision_{sign}_ns"] == pytest.approx(expected, abs=0.005)
+    excursion = (float(checks["check_high"]) - float(checks["check_start"])) * 1e3
+    assert excursion > 100
+    assert figures["excursion_pos_mv"] == pytest.approx(excursion, abs=0.05)
+

@@ -1,0 +1,271 @@
+"""Figures of the detector's testbenches, read from the waveforms that each deck writes."""
+
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+SCHEDULE_LINE = re.compile(r"(\w+) = (\S+)")
+
+BURST_VECTORS = ("v(sp,sn)", "v(rst)", "v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)")
+BURST_SCHEDULE = ("supply", "onset_pos", "onset_neg", "window")
+ENABLE_VECTORS = ("v(sp,sn)", "v(en)", "v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)")
+ENABLE_SCHEDULE = ("supply", "en_rise", "idle_span", "onset_pos", "onset_neg", "window", "clear")
+
+# fewest samples that a decision window may hold before the run counts as garbled
+MIN_SAMPLES = 100
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Waveforms:
+    path: Path
+    time: np.ndarray
+    vectors: dict
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+    def at(self, name, instant):
+        return float(np.interp(instant, self.time, self.vectors[name]))
+
+
+@dataclass(frozen=True)
+class Decision:
+    sign: str
+    polarity_ok: bool
+    decision_ns: float
+    excursion_mv: float
+    reason: str
+
+
+def read_waveforms(path, expected) -> Waveforms:
+    """Read a table that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    names = lines[0].split()
+    wanted = ["time", *expected]
+    if names != wanted:
+        raise MeasureError(f"{path}: header is {' '.join(names) or 'empty'}, expected {' '.join(wanted)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(wanted) or not all(NUMBER.fullmatch(field) for field in fields):
+            raise MeasureError(f"{path}:{number}: expected {len(wanted)} numbers, got {line.strip()!r}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        row = int(np.argmax(np.diff(time) <= 0)) + 3
+        raise MeasureError(f"{path}:{row}: time does not increase")
+    return Waveforms(path, time, {name: table[:, index + 1] for index, name in enumerate(expected)})
+
+
+def read_schedule(path, expected) -> dict:
+    """Read the 'name = number' lines that a deck echoes about its own timing."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        match = SCHEDULE_LINE.fullmatch(line.strip())
+        if not match or not NUMBER.fullmatch(match.group(2)):
+            raise MeasureError(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
+        values[match.group(1)] = float(match.group(2))
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def crossings(time, values, level, start, stop, falling):
+    """Interpolated times in [start, stop] where values pass level in the given sense."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size == 0:
+        return []
+    first, last = inside[0], inside[-1]
+    # take the sample before the window too, so an edge at its start is seen
+    first = max(first - 1, 0)
+    segment_time = time[first:last + 1]
+    above = values[first:last + 1] > level
+    if falling:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    found = []
+    for index in edges:
+        t0, t1 = segment_time[index], segment_time[index + 1]
+        v0, v1 = values[first + index], values[first + index + 1]
+        instant = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= instant <= stop:
+            found.append(float(instant))
+    return found
+
+
+def decide(waves, sign, onset, window, supply, release, release_name) -> Decision:
+    """One burst: its decision time, whether its polarity held until the release, and the latch excursion."""
+    half = supply / 2
+    correct, other = ("v(outp)", "v(outn)") if sign == "pos" else ("v(outn)", "v(outp)")
+    time = waves.time
+
+    if time[0] > onset or time[-1] < onset + window:
+        raise MeasureError(f"{waves.path}: the {sign} burst's window ({onset * 1e9:.3f} ns + "
+                           f"{window * 1e9:.3f} ns) is not inside the run")
+    samples = np.count_nonzero((time >= onset) & (time <= onset + window))
+    if samples < MIN_SAMPLES:
+        raise MeasureError(f"{waves.path}: only {samples} samples in the {sign} burst's window")
+    if release is None:
+        raise MeasureError(f"{waves.path}: no {release_name} after the {sign} burst")
+    if release < onset + window:
+        raise MeasureError(f"{waves.path}: the {release_name} after the {sign} burst comes "
+                           f"{(release - onset) * 1e9:.3f} ns after onset, inside the decision window")
+
+    # the latch difference that a correct decision drives up, LN - LP for the positive sign
+    difference = waves["v(xdut.ln)"] - waves["v(xdut.lp)"]
+    if sign == "neg":
+        difference = -difference
+    span = (time >= onset) & (time <= onset + window)
+    excursion_mv = (float(difference[span].max()) - _at(time, difference, onset)) * 1e3
+
+    missed = window * 1e9
+    if waves.at(correct, onset) <= half or waves.at(other, onset) <= half:
+        return Decision(sign, False, missed, excursion_mv, "an output was already low at onset")
+
+    falls = crossings(time, waves[correct], half, onset, onset + window, falling=True)
+    if not falls:
+        return Decision(sign, False, missed, excursion_mv, "no decision in the window")
+    decided = falls[0]
+    decision_ns = (decided - onset) * 1e9
+
+    held = (time > decided) & (time <= release)
+    if np.any(waves[correct][held] > half):
+        return Decision(sign, False, decision_ns, excursion_mv, f"the correct output rose again before the {release_name}")
+    kept = (time >= onset) & (time <= release)
+    if np.any(waves[other][kept] <= half):
+        return Decision(sign, False, decision_ns, excursion_mv, "the other output fell")
+    return Decision(sign, True, decision_ns, excursion_mv, "decided")
+
+
+def _at(time, values, instant):
+    return float(np.interp(instant, time, values))
+
+
+def _clear_time(waves, output, half, start, stop):
+    """Time from start until the output is above half for good, or the whole span if it never is."""
+    if waves.at(output, stop) <= half:
+        return stop - start
+    rises = crossings(waves.time, waves[output], half, start, stop, falling=False)
+    return rises[-1] - start if rises else 0.0
+
+
+def _first(found):
+    return found[0] if found else None
+
+
+def burst_figures(folder):
+    folder = Path(folder)
+    schedule = read_schedule(folder / "schedule.txt", BURST_SCHEDULE)
+    waves = read_waveforms(folder / "burst.txt", BURST_VECTORS)
+    half = schedule["supply"] / 2
+
+    decisions = []
+    for sign in ("pos", "neg"):
+        onset = schedule[f"onset_{sign}"]
+        reset = _first(crossings(waves.time, waves["v(rst)"], half, onset, waves.time[-1], falling=False))
+        decisions.append(decide(waves, sign, onset, schedule["window"], schedule["supply"], reset, "reset"))
+    positive, negative = decisions
+    return {
+        "polarity_ok": int(positive.polarity_ok and negative.polarity_ok),
+        "decision_ns": max(positive.decision_ns, negative.decision_ns),
+        "decision_pos_ns": positive.decision_ns,
+        "decision_neg_ns": negative.decision_ns,
+        "excursion_mv": min(positive.excursion_mv, negative.excursion_mv),
+        "excursion_pos_mv": positive.excursion_mv,
+        "excursion_neg_mv": negative.excursion_mv,
+    }, decisions
+
+
+def enable_figures(folder):
+    folder = Path(folder)
+    schedule = read_schedule(folder / "schedule.txt", ENABLE_SCHEDULE)
+    waves = read_waveforms(folder / "enable.txt", ENABLE_VECTORS)
+    time = waves.time
+    half = schedule["supply"] / 2
+
+    # fires after the first EN rise: outputs already low, then every falling edge
+    start = schedule["en_rise"]
+    stop = start + schedule["idle_span"]
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"{waves.path}: the idle span ({start * 1e9:.3f} ns to {stop * 1e9:.3f} ns) "
+                           f"is not inside the run")
+    fires = 0
+    for output in ("v(outp)", "v(outn)"):
+        if waves.at(output, start) <= half:
+            fires += 1
+        fires += len(crossings(time, waves[output], half, start, stop, falling=True))
+
+    # a burst of each sign after EN rises; EN falling must clear the decision
+    decisions, clear_times, cleared = [], [], []
+    for sign in ("pos", "neg"):
+        onset = schedule[f"onset_{sign}"]
+        fall = _first(crossings(time, waves["v(en)"], half, onset, time[-1], falling=True))
+        decision = decide(waves, sign, onset, schedule["window"], schedule["supply"], fall, "EN fall")
+        decisions.append(decision)
+
+        until = _first(crossings(time, waves["v(en)"], half, fall, time[-1], falling=False)) or time[-1]
+        if until - fall < schedule["clear"]:
+            raise MeasureError(f"{waves.path}: EN is low for only {(until - fall) * 1e9:.3f} ns after the {sign} "
+                               f"burst, shorter than the clearing limit")
+        clear_ns = max(_clear_time(waves, output, half, fall, until) for output in ("v(outp)", "v(outn)")) * 1e9
+        clear_times.append(clear_ns)
+        cleared.append(decision.polarity_ok and clear_ns <= schedule["clear"] * 1e9)
+
+    # this bench has no polarity row, so a wrong or lost decision counts as none
+    timed = [decision.decision_ns if decision.polarity_ok else schedule["window"] * 1e9 for decision in decisions]
+    return {
+        "fires": fires,
+        "decision_ns": max(timed),
+        "clear_ok": int(all(cleared)),
+        "clear_ns": max(clear_times),
+        "decision_pos_ns": timed[0],
+        "decision_neg_ns": timed[1],
+    }, decisions
+
+
+def run_folder(given):
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def format_figure(name, value) -> str:
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return f"{name} = {value:.6g}"
