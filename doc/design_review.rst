@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of the pulse detector was reviewed twice before design work, by reviewers who had only the requirements and the plan, and a second review of the plan added four cases. Every finding below was fixed in the plan, and no limit was eased. The last column names the project's test or run that covers it, or the piece of work that brings it where that part is not built yet. Tests are named by file and function under tests/. A case whose part is not built yet also stands in signoff/pending.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_hot the falling latch node is pulled only by its own input device, whose current rises about 10% over a 30 mV burst, so the burst moves 10 to 30 times less charge than a 3 to 5 fF node needs to reach the output stage.
+     - high
+     - A source link steers both pair currents into the falling node, the firing condition is a charge balance, and the latch nodes are kept near 3 fF.
+     - The burst bench at all seven corners and in 30 mismatch samples on the extracted netlist (the first cut decides at none). The charge condition's equation test comes with the equations.
+   * - 2
+     - A 1 ns burst at 1.5 GHz has three lobes (+, -, +), so a build-up shorter than the burst ends with the imbalance of the wrong sign.
+     - high
+     - The build-up is budgeted at 1.0 ns, and the equations integrate the burst lobe by lobe for time and sign.
+     - The polarity rows, with a burst that starts at zero phase (test_burst.py, test_unit_burst_has_three_lobes_from_zero_phase). The lobe integration's test comes with the equations.
+   * - 3
+     - With a damping device halved, the output falls during settling and is already low when the false-fire window opens, so a count of crossings inside the window misses it.
+     - high
+     - Fires are the outputs already low at the window's start plus every falling edge inside it.
+     - The enable bench counts fires this way (test_measure.py, test_enable_counts_an_output_low_when_en_rises_and_every_fall), and the burst bench refuses a decision from an output already low at onset (test_output_already_low_at_onset_is_no_decision). The false-fire bench and the halved_damping fault come with the noise benches.
+   * - 4
+     - Under a layout fault LVS fails and sign-off keeps only nets labelled in the top cell, so a bench that probes an unlabelled latch node crashes instead of catching the fault.
+     - high
+     - LP and LN, and every inner net that a bench probes, are labelled on metal in the top cell.
+     - test_layout.py, test_latch_nodes_are_labelled_on_their_own_metal_but_not_pins. The halved_damping fault run comes with the noise benches.
+   * - 5
+     - Input-referred noise spread white over 10 GHz gives the latch two to four times the noise that .noise predicts, because the input-referred density rises above the latch node's pole.
+     - high
+     - The trnoise density makes the transient latch-node noise equal the .noise output there.
+     - Comes with the noise benches.
+   * - 6
+     - A wrong-length lookup scales a mirror and its reference alike, so the delay row passes, and a decision that never comes voids the run through a failed measure.
+     - high
+     - The fault patch targets the input pair's lookup, and a burst that leaves both outputs high prints the 20 ns window as its decision time.
+     - test_measure.py, test_no_decision_prints_the_window and test_decision_just_past_the_window_prints_the_window. The first cut's sign-off run prints 20 ns at every corner. The wrong_length_table fault comes with the search.
+   * - 7
+     - trnoise does not repeat, and with the burst's net charge at 4 to 5 sigma of the noise charge the same commit passes or fails at random.
+     - medium
+     - The design keeps 7 sigma of noise margin at the latch node at every corner, and the false-fire bench prints the largest latch excursion.
+     - Comes with the equations and the noise benches.
+   * - 8
+     - When every Optuna trial misses a row, best_trial raises, nothing is simulated, and an out-of-reach record has no best figure.
+     - medium
+     - Trials complete with their figures, misses go in as constraints, and an infeasible study writes its least-violating point and exits with an error.
+     - Comes with the search.
+   * - 9
+     - With 50 ps noise steps the false-fire bench needs about 37 minutes of sign-off on two cores before extraction, so CI overruns.
+     - medium
+     - Noise steps of 0.2 ns, no noise during settling, and the extracted run time measured and kept.
+     - The burst and enable benches draw the burst as a PWL source so that only the burst takes short steps (pulse_detector.rst gives their run time). The false-fire timing comes with the noise benches.
+   * - 10
+     - With 2 um2 pair and damping devices the offset sigma is about 2.9 mV per side, and the worst side needs 17 mV of drive against about 9.5 mV from a lobe.
+     - high
+     - The equations take the kit's Pelgrom coefficients and hold offset and noise against the threshold.
+     - The polarity_mismatch and decision_time_mismatch rows (30 samples). The coefficient test comes with the device tables.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The charge row allowed 8 fF per latch node and the wiring budget 8 fF of wiring alone, so a 28 fF node passed and got 3.2 mV. At ss_hot a lobe carries 76 aC, not 90 aC.
+     - high
+     - The charge row is stated at ss_hot, with latch nodes of 7 fF or less, wiring 3 fF or less.
+     - The study's hand budget, and the parasitics check on LP and LN with the chosen detector's layout.
+   * - 12
+     - A damped latch's falling node draws under 0.53 uA at ss_hot, so it falls 80 mV in 1.2 ns, while an output stage needs 0.36 to 0.46 V.
+     - high
+     - Slewing is budgeted as node charge over the net current that regeneration provides, which must exceed the idle pair current.
+     - The decision rows at ss_hot, in the topology study and on the extracted netlist.
+   * - 13
+     - The first lobe of a 30 mV burst reaches about 10 sigma of the pair's shot noise at ss_hot, and damping devices in weak inversion add about as much again.
+     - high
+     - Every attempt starts with a hand budget at ss_hot, damping and bias devices run at low gm/ID, and offset is cancelled rather than bought with area.
+     - The hand budgets of the topology study.
+   * - 14
+     - Counting met rows ranks an attempt that never decides above one that decides in 3.4 ns at 2.05 uA.
+     - high
+     - Attempts are ranked by their 1 ns burst threshold at the worst corner and sample, ties by the decision time at 30 mV.
+     - The study's choice table.
+   * - 15
+     - 0.5 fF of RSTB into LP against 0.3 fF into LN puts 66 aC of differential charge on a free latch at every reset, as much as the burst's lobe.
+     - high
+     - Nets that switch while the latch is free couple into LP and LN within 0.02 fF of each other, and RSTB is one trunk on the axis.
+     - The enable bench (enable_fires at every corner). The parasitics check and the rearm bench come with the chosen detector's layout and the noise benches.
+   * - 16
+     - The replica of the first probe costs 0.4 uA against a margin of 0.35 uA, giving 2.05 uA at ff_hot.
+     - low
+     - A replica, servo or trigger takes its share from the pair or the margin.
+     - The idle_current row at ff_hot for each attempt.
+   * - 17
+     - ngspice's linear trnoise interpolation weights the spectrum by sinc^4, so a node with a 0.18 ns time constant gets 0.64 of the variance that .noise predicts.
+     - medium
+     - The squared gain that sizes the density carries the weighting, and the source-alone transient matches .noise within 10% in rms.
+     - Comes with the noise benches.
+
+Cases from the second review of the plan
+----------------------------------------
+
+Each case was run in the shortest simulation that shows it on the first cut, and the runs are named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An output that falls through VDD/2 and recovers without latching passes the polarity, decision and rearm rows, and the firing equation accepts any charge that reaches the trip point.
+     - high
+     - The burst bench holds the reset until 50 ns after onset, and polarity needs the correct output below VDD/2 from its fall until that reset, with the other output high throughout. The firing equation must carry the node past the regeneration point, not only to the trip point.
+     - test_measure.py, test_output_that_dips_and_recovers_inside_the_window_fails and test_output_that_recovers_just_before_the_reset_fails. The first cut at 480 mV and tt on the schematic decides in 17.0 ns and holds its output until the reset (signoff sim, commit e2437cf). The regeneration point stands in signoff/pending until the equations exist.
+   * - 2
+     - The offset that helps one polarity opposes the other, so the drive must exceed 9 sigma of offset plus 7 sigma of noise, which puts the untrimmed input pair near 30 um2 a device and its time constant at nanoseconds.
+     - high
+     - The offset is counted against the unfavoured polarity (twice 4.5 sigma plus the noise margin), and the topology study tries an offset servo and a burst-triggered latch.
+     - The polarity_mismatch and decision_time_mismatch rows (30 samples, both signs). The offset equation stands in signoff/pending until the equations exist.
+   * - 3
+     - A PMOS trip device driven by a 0.1 to 0.2 V fall of the latch node has far less than its threshold of gate drive, so the output stage cannot switch in 0.3 ns on its share of the idle current.
+     - high
+     - The output stage is chosen by simulating an inverter straight off the latch node against a biased trip stage at ss_cold and ff_hot, with the latch swing and node capacitance budgeted around its real trip point.
+     - A transient of the first cut's output stage alone (see the design note) needs a 0.4 V fall and then 11.1 ns at ss_cold, and 2.8 ns after a 0.2 V fall at ff_hot. It stands in signoff/pending until the topology study chooses the stage.
+   * - 4
+     - Taking EN low after a decision and before RST erases the decision that the ports promised until RST, the next EN rise starts from displaced nodes, and no bench cycles EN.
+     - medium
+     - EN low holds the latch in reset and clears both outputs, the receiver reads the outputs before it drops EN, and a burst 5 ns after EN rises must be decided. The enable bench checks no fire after EN rises, a decision of each sign 5 ns after EN rises, and both outputs high within 5 ns of EN falling.
+     - The enable bench (rows enable_fires, enable_decision_time, enable_clear). The first cut's EN only cuts the pair current: with a 480 mV burst decided at tt, OUTP stays low 90 ns after EN falls, because the trip stage's output node discharges through its bias mirror. enable_decision_time and enable_clear stand in signoff/pending.

@@ -6,6 +6,8 @@ tiara-sizer sizes low-power pulse detectors on IHP SG13G2 (sg13_lv_nmos and sg13
 
 The detector is a regenerative latch that is held just short of regeneration. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains. A cross-coupled PMOS pair closes the latch, and two damping PMOS, biased from IBIAS, keep both latch nodes (LP and LN) near VDD while no signal is present. A burst raises the pair current, the loop gain passes one, and the polarity of the burst decides which latch node falls. Each latch node drives a PMOS trip device with a mirrored load, which trips about 0.1 to 0.2 V below the node's idle level, and an inverter buffers it to a CMOS output. RST pulls both latch nodes back to VDD.
 
+This first cut holds its idle current at every corner but decides no 30 mV burst (doc/pulse_detector.rst gives its measured results and why it misses). A study of three topologies replaces it.
+
 | Port | Direction | Description |
 |---|---|---|
 | INP, INN | input | RF input, AC-coupled outside, biased inside from IBIAS |
@@ -36,7 +38,7 @@ Sign-off needs the `signoff` command installed on the machine, which runs the ki
 
     signoff run signoff/pulse_detector.toml
 
-Only a run whose last line is SIGNOFF PASS is signed off. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
+Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst and enable. The burst and enable decks write their waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
 
 The tools come with the machine: xschem, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. `make` installs the Python package and pytest with pip.
 
