@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pulse detector was reviewed twice before design work, by reviewers who had only the requirements and the plan, and a second review of the plan added four cases. Every finding below was fixed in the plan, and no limit was eased. The last column names the project's test or run that covers it, or the piece of work that brings it where that part is not built yet. Tests are named by file and function under tests/. A case whose part is not built yet also stands in signoff/pending.
+Before design work the plan of the pulse detector was read in two rounds by reviewers who had no part in it, working from the specification, the plan, the locked limits, the dissertation and the kit's models. A later reading of the plan and the specification, with nothing simulated, added four cases. Every finding below was fixed in the plan, and no limit was eased. The last column names the project's test or run that covers it, or the piece of work that brings it where that part is not built yet. Tests are named by file and function under tests/. A case whose part is not built yet also stands in signoff/pending.
 
 First round
 -----------

@@ -478,3 +478,11 @@ def test_enable_garbled_header_fails(tmp_path):
 
     with pytest.raises(measure.MeasureError, match="header is"):
         measure.enable_figures(tmp_path)
+
+
+def test_binary_waveforms_fail(tmp_path):
+    burst_run(tmp_path)
+    (tmp_path / "burst.txt").write_bytes(b"\xff\xfe\x00garbage")
+
+    with pytest.raises(measure.MeasureError, match="not a text file"):
+        measure.burst_figures(tmp_path)

@@ -46,15 +46,19 @@ class Decision:
     reason: str
 
 
-def read_waveforms(path, expected) -> Waveforms:
-    """Read a table that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
-    path = Path(path)
+def _lines(path):
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not a text file") from None
+
+
+def read_waveforms(path, expected) -> Waveforms:
+    """Read a table that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = _lines(path)
     if not lines:
         raise MeasureError(f"{path}: empty")
 
@@ -85,10 +89,7 @@ def read_waveforms(path, expected) -> Waveforms:
 def read_schedule(path, expected) -> dict:
     """Read the 'name = number' lines that a deck echoes about its own timing."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+    lines = _lines(path)
 
     values = {}
     for number, line in enumerate(lines, start=1):
