@@ -51,7 +51,6 @@ def burst_run(folder, outp=(), outn=(), lp_drop=(0.0, 0.0), resets=RESETS, end=B
     for onset, drop, node in ((BURST["onset_pos"], lp_drop[0], lp), (BURST["onset_neg"], lp_drop[1], ln)):
         node -= drop * np.clip((time - onset) / 1e-9, 0, 1) * (time < onset + 30e-9)
     columns = {
-        "v(sp,sn)": np.zeros_like(time),
         "v(rst)": pulses(time, [(start, start + 1.05e-9) for start in resets], SUPPLY),
         "v(outp)": output(time, outp),
         "v(outn)": output(time, outn),
@@ -265,8 +264,8 @@ def test_garbled_schedule_line_fails(tmp_path):
     (lambda lines: [], "empty"),
     (lambda lines: lines[:1], "only 0 rows"),
     (lambda lines: ["time v(outp)"] + lines[1:], "header is time v"),
-    (lambda lines: lines[:5] + [lines[5].rsplit(" ", 1)[0]] + lines[6:], r"burst.txt:6: expected 7 numbers"),
-    (lambda lines: lines[:7] + [lines[7].replace("e", "x", 1)] + lines[8:], r"burst.txt:8: expected 7 numbers"),
+    (lambda lines: lines[:5] + [lines[5].rsplit(" ", 1)[0]] + lines[6:], r"burst.txt:6: expected 6 numbers"),
+    (lambda lines: lines[:7] + [lines[7].replace("e", "x", 1)] + lines[8:], r"burst.txt:8: expected 6 numbers"),
     (lambda lines: lines[:9] + [lines[8]] + lines[10:], r"burst.txt:10: time does not increase"),
     (lambda lines: lines[:int(260e-9 / STEP)], "window .* is not inside the run"),
 ])
@@ -289,7 +288,7 @@ def test_nan_in_the_waveforms_fails(tmp_path):
     lines[3] = " ".join(fields)
     table.write_text("\n".join(lines) + "\n")
 
-    with pytest.raises(measure.MeasureError, match="burst.txt:4: expected 7 numbers"):
+    with pytest.raises(measure.MeasureError, match="burst.txt:4: expected 6 numbers"):
         measure.burst_figures(tmp_path)
 
 
@@ -360,7 +359,6 @@ def test_measure_without_a_folder_fails(capsys, monkeypatch):
 def enable_run(folder, outp=(), outn=(), en_high=ENABLE_HIGH):
     time = np.arange(0, ENABLE_END + STEP / 2, STEP)
     columns = {
-        "v(sp,sn)": np.zeros_like(time),
         "v(en)": pulses(time, en_high, SUPPLY),
         "v(outp)": output(time, outp),
         "v(outn)": output(time, outn),

@@ -11,9 +11,9 @@ import numpy as np
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 SCHEDULE_LINE = re.compile(r"(\w+) = (\S+)")
 
-BURST_VECTORS = ("v(sp,sn)", "v(rst)", "v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)")
+BURST_VECTORS = ("v(rst)", "v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)")
 BURST_SCHEDULE = ("supply", "onset_pos", "onset_neg", "window")
-ENABLE_VECTORS = ("v(sp,sn)", "v(en)", "v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)")
+ENABLE_VECTORS = ("v(en)", "v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)")
 ENABLE_SCHEDULE = ("supply", "en_rise", "idle_span", "onset_pos", "onset_neg", "window", "clear")
 
 # fewest samples that a decision window may hold before the run counts as garbled
@@ -34,7 +34,7 @@ class Waveforms:
         return self.vectors[name]
 
     def at(self, name, instant):
-        return float(np.interp(instant, self.time, self.vectors[name]))
+        return _at(self.time, self.vectors[name], instant)
 
 
 @dataclass(frozen=True)
