@@ -13,14 +13,14 @@ VALID_DEVICE = {"w": "1.0", "l": "0.5", "fingers": "1", "multiplier": "1"}
 
 def design_text(detector=None, devices=None, extra_devices=()):
     """TOML for a valid design; an override value of None drops that key or device."""
-    detector_values = {"cell": '"pulse_detector"', "ibias_na": "100"}
+    detector_values = {"cell": '"pulse_detector"', "topology": '"first_cut"', "ibias_na": "100"}
     detector_values.update(detector or {})
     devices = devices or {}
 
     lines = ["[detector]"]
     lines += [f"{key} = {value}" for key, value in detector_values.items() if value is not None]
 
-    for name in [connection.name for connection in topology.DEVICES] + list(extra_devices):
+    for name in [connection.name for connection in topology.FIRST_CUT.devices] + list(extra_devices):
         overrides = devices.get(name, {})
         if overrides is None:
             continue

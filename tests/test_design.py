@@ -12,9 +12,9 @@ def test_reads_the_pulse_detector():
     assert loaded.cell == "pulse_detector"
     assert loaded.ibias_na == 100.0
     assert loaded.path == DESIGN
-    assert list(loaded.devices) == [connection.name for connection in topology.DEVICES]
+    assert list(loaded.devices) == [connection.name for connection in topology.FIRST_CUT.devices]
 
-    for connection in topology.DEVICES:
+    for connection in topology.FIRST_CUT.devices:
         device = loaded.devices[connection.name]
         assert (device.name, device.kind, device.drain, device.gate, device.source, device.bulk) == (
             connection.name, connection.kind, connection.drain, connection.gate, connection.source, connection.bulk
@@ -45,6 +45,10 @@ BROKEN = {
     "no detector table": (design_text().replace("[detector]", "[detect]"), "detector", "missing"),
     "no cell": (design_text(detector={"cell": None}), "detector.cell", "missing"),
     "no bias": (design_text(detector={"ibias_na": None}), "detector.ibias_na", "missing"),
+    "no topology": (design_text(detector={"topology": None}), "detector.topology", "missing"),
+    "topology unknown": (design_text(detector={"topology": '"ring_latch"'}), "detector.topology",
+                         "unknown topology 'ring_latch'"),
+    "topology a number": (design_text(detector={"topology": "3"}), "detector.topology", "got 3"),
     "cell not a string": (design_text(detector={"cell": "3"}), "detector.cell", "got 3"),
     "cell with a space": (design_text(detector={"cell": '"pulse detector"'}), "detector.cell", "cell name"),
     "bias a string": (design_text(detector={"ibias_na": '"100"'}), "detector.ibias_na", 'got "100"'),

@@ -192,6 +192,20 @@ def test_output_already_low_at_onset_is_no_decision(tmp_path):
     assert result["polarity_ok"] == 0
     assert result["decision_pos_ns"] == 20
     assert "already low" in decisions[0].reason
+    assert result["idle_low"] == 1
+
+
+def test_idle_low_counts_each_output_at_each_onset(tmp_path):
+    # OUTN low before the first burst and never cleared, OUTP low from before the second
+    folder = burst_run(tmp_path, outp=[(240e-9, None)], outn=[(90e-9, None)])
+    assert figures(folder)["idle_low"] == 3
+
+
+@pytest.mark.parametrize("after, idle_low", [(0.01e-9, 0), (-0.1e-9, 1)])
+def test_idle_low_just_after_and_just_before_onset(tmp_path, after, idle_low):
+    # an output crosses VDD/2 half an edge after its fall starts
+    folder = burst_run(tmp_path, outp=[decided(BURST["onset_pos"], after)])
+    assert figures(folder)["idle_low"] == idle_low
 
 
 # latch excursion

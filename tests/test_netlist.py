@@ -1,5 +1,7 @@
+import pytest
+
 from support import DESIGN
-from tiara_sizer import design, schematic, topology
+from tiara_sizer import design, netlist, schematic, topology
 
 
 def test_xschem_netlists_the_schematic(tmp_path, xschem):
@@ -36,3 +38,19 @@ def test_xschem_saves_the_files_unchanged(tmp_path, xschem):
         resaved = tmp_path / f"resaved_{name}"
         xschem("--tcl", "set undo_type memory", "--command", f"xschem saveas {resaved} {kind}", str(out / name))
         assert resaved.read_text() == (out / name).read_text()
+
+
+def test_netlist_command_writes_the_subcircuit(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    loaded = design.load(DESIGN)
+
+    target = netlist.write(loaded, tmp_path / "out", "designs/pulse_detector.toml")
+
+    lines = target.read_text().splitlines()
+    assert f".subckt pulse_detector {' '.join(topology.PORTS)}" in lines
+    assert len([line for line in lines if line.startswith("XM")]) == len(loaded.devices)
+
+
+def test_netlist_without_the_kit_is_refused(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="xschemrc not found"):
+        netlist.write(design.load(DESIGN), tmp_path / "out", "designs/pulse_detector.toml", pdk_root=tmp_path / "nokit")

@@ -1,10 +1,12 @@
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
-from tiara_sizer import design, measure, schematic
+from tiara_sizer import design, measure, netlist, schematic, threshold
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
+DEFAULT_LIMITS = "signoff/pulse_detector.limits.toml"
 
 
 def main(argv=None) -> int:
@@ -16,6 +18,11 @@ def main(argv=None) -> int:
     schematic_command.add_argument("--out", default="xschem", help="output folder (default xschem)")
     schematic_command.set_defaults(run=lambda arguments: write_schematic(arguments.design, arguments.out))
 
+    netlist_command = commands.add_parser("netlist", help="write the schematic and netlist it with xschem")
+    netlist_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
+    netlist_command.add_argument("--out", default="build/xschem", help="output folder (default build/xschem)")
+    netlist_command.set_defaults(run=lambda arguments: write_netlist(arguments.design, arguments.out))
+
     layout_command = commands.add_parser("layout", help="draw the layout as GDS")
     layout_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
     layout_command.add_argument("--out", default="build/gds/pulse_detector.gds", help="GDS file to write")
@@ -25,6 +32,19 @@ def main(argv=None) -> int:
     measure_command.add_argument("bench", choices=sorted(BENCH_FIGURES), help="the testbench")
     measure_command.add_argument("--dir", help="the run folder (default $SIGNOFF_DIR)")
     measure_command.set_defaults(run=lambda arguments: print_figures(arguments.bench, arguments.dir))
+
+    threshold_command = commands.add_parser(
+        "threshold", help="bisect the step and burst thresholds of both signs on the schematic netlist")
+    threshold_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
+    threshold_command.add_argument("--corner", action="append", help="corner name, repeated or with commas "
+                                   "(default every corner of the limits file)")
+    threshold_command.add_argument("--sample", action="append", type=int, default=[],
+                                   help="a mismatch sample at tt with this seed, repeated for more")
+    threshold_command.add_argument("--limits", default=DEFAULT_LIMITS, help=f"corners (default {DEFAULT_LIMITS})")
+    threshold_command.add_argument("--work", default="build/threshold", help="run folders (default build/threshold)")
+    threshold_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
+                                   help="ngspice runs at once (default the cores less one)")
+    threshold_command.set_defaults(run=print_thresholds)
 
     arguments = parser.parse_args(argv)
 
@@ -44,6 +64,43 @@ def write_schematic(design_path: str, out_dir: str) -> int:
         return 1
     for target in written:
         print(target)
+    return 0
+
+
+def write_netlist(design_path: str, out_dir: str) -> int:
+    loaded = design.load(design_path)
+    try:
+        target = netlist.write(loaded, out_dir, shown_path(design_path))
+    except (OSError, netlist.NetlistError) as error:
+        print(f"tiara-sizer netlist: {error}", file=sys.stderr)
+        return 1
+    print(target)
+    return 0
+
+
+def print_thresholds(arguments) -> int:
+    loaded = design.load(arguments.design)
+    work = Path(arguments.work) / Path(arguments.design).stem
+    try:
+        known = threshold.load_corners(arguments.limits)
+        names = [name for given in (arguments.corner or []) for name in given.split(",") if name]
+        if not arguments.corner:
+            names = [] if arguments.sample else list(known)
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise threshold.ThresholdError(f"unknown corner {', '.join(unknown)}, expected one of {', '.join(known)}")
+        if "tt" not in known and arguments.sample:
+            raise threshold.ThresholdError("mismatch samples need the corner tt")
+        corners = [known[name] for name in names]
+        corners += [dataclasses.replace(known["tt"], seed=seed) for seed in arguments.sample]
+
+        target = netlist.write(loaded, work / "xschem", shown_path(arguments.design))
+        runner = threshold.Runner(target, work)
+        rows = threshold.measure_all(runner, corners, arguments.jobs)
+    except (OSError, netlist.NetlistError, threshold.ThresholdError) as error:
+        print(f"tiara-sizer threshold: {error}", file=sys.stderr)
+        return 1
+    print(threshold.table(rows))
     return 0
 
 

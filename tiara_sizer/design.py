@@ -46,6 +46,7 @@ class Device:
 class Design:
     path: Path
     cell: str
+    topology: topology.Topology
     ibias_na: float
     devices: dict[str, Device]
 
@@ -64,19 +65,20 @@ def load(path) -> Design:
 
     detector = reader.table(data, "detector")
     cell = reader.cell(detector, "detector.cell")
+    chosen = reader.named_topology(detector, "detector.topology")
     ibias_na = reader.positive(detector, "detector.ibias_na")
 
     tables = reader.table(data, "devices")
-    known = {connection.name for connection in topology.DEVICES}
+    known = {connection.name for connection in chosen.devices}
     for name in tables:
         if name not in known:
-            reader.fail(f"devices.{name}", "unknown device, not in the topology")
+            reader.fail(f"devices.{name}", f"unknown device, not in the topology {chosen.name}")
 
     devices = {}
-    for connection in topology.DEVICES:
+    for connection in chosen.devices:
         devices[connection.name] = reader.device(tables, connection)
 
-    return Design(path=path, cell=cell, ibias_na=ibias_na, devices=devices)
+    return Design(path=path, cell=cell, topology=chosen, ibias_na=ibias_na, devices=devices)
 
 
 class _Reader:
@@ -105,6 +107,15 @@ class _Reader:
         if not isinstance(value, str) or not CELL_NAME.fullmatch(value):
             self.fail(field, f"must be a cell name (a letter, then letters, digits or _), got {_show(value)}")
         return value
+
+    def named_topology(self, table: dict, field: str) -> topology.Topology:
+        value = self.get(table, field)
+        if not isinstance(value, str):
+            self.fail(field, f"must be a topology name, got {_show(value)}")
+        try:
+            return topology.get(value)
+        except topology.TopologyError as error:
+            self.fail(field, str(error))
 
     def positive(self, table: dict, field: str) -> float:
         value = self.get(table, field)

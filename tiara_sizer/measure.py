@@ -194,10 +194,12 @@ def burst_figures(folder):
     half = schedule["supply"] / 2
 
     decisions = []
+    idle_low = 0
     for sign in ("pos", "neg"):
         onset = schedule[f"onset_{sign}"]
         reset = _first(crossings(waves.time, waves["v(rst)"], half, onset, waves.time[-1], falling=False))
         decisions.append(decide(waves, sign, onset, schedule["window"], schedule["supply"], reset, "reset"))
+        idle_low += sum(waves.at(output, onset) <= half for output in ("v(outp)", "v(outn)"))
     positive, negative = decisions
     return {
         "polarity_ok": int(positive.polarity_ok and negative.polarity_ok),
@@ -207,6 +209,7 @@ def burst_figures(folder):
         "excursion_mv": min(positive.excursion_mv, negative.excursion_mv),
         "excursion_pos_mv": positive.excursion_mv,
         "excursion_neg_mv": negative.excursion_mv,
+        "idle_low": int(idle_low),
     }, decisions
 
 

@@ -13,16 +13,6 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PIN_SYMBOLS = {"input": "ipin.sym", "output": "opin.sym", "inout": "iopin.sym"}
 SYMBOL_DIRECTIONS = {"input": "in", "output": "out", "inout": "inout"}
 
-# one column of the sheet for each group, in the order of topology.DEVICES
-GROUPS = (
-    ("input pair and enable", ("input_p", "input_n", "enable", "link")),
-    ("latch", ("cross_n_p", "cross_n_n", "cross_p_p", "cross_p_n", "damping_p", "damping_n")),
-    ("reset", ("reset_p", "reset_n", "reset_inverter_up", "reset_inverter_down")),
-    ("bias", ("bias_diode", "bias_mirror", "damping_diode", "input_bias_p", "input_bias_n")),
-    ("output stage", ("trip_p", "trip_n", "trip_load_p", "trip_load_n",
-                      "output_up_p", "output_up_n", "output_down_p", "output_down_n")),
-)
-
 # sheet grid
 PORT_PITCH = 40
 COLUMN_X = 300
@@ -61,8 +51,6 @@ def header(source: str) -> list[str]:
 
 
 def schematic_text(design: Design, source: str) -> str:
-    _check_groups()
-
     lines = header(source) + ["K {}", "V {}", "S {}", "E {}"]
     wires = []
     texts = []
@@ -78,11 +66,12 @@ def schematic_text(design: Design, source: str) -> str:
         )
 
     # devices by group
-    for column, (title, names) in enumerate(GROUPS):
+    for column, (title, connections) in enumerate(design.topology.groups):
         x = COLUMN_X + column * COLUMN_PITCH
         texts.append(f"T {{{title}}} {x - 60} {TITLE_Y} 0 0 0.4 0.4 {{}}")
-        for row, name in enumerate(names):
+        for row, connection in enumerate(connections):
             y = row * ROW_PITCH
+            name = connection.name
             device = design.devices[name]
             components.append(_device(device, x, y))
             for pin, net, (pin_x, pin_y), (end_x, end_y), flip in _pins(device, x, y):
@@ -160,17 +149,6 @@ def symbol_text(source: str) -> str:
 
     # records in the order xschem saves them
     return "\n".join(lines + strokes + boxes + texts) + "\n"
-
-
-def _check_groups():
-    grouped = [name for _, names in GROUPS for name in names]
-    expected = [connection.name for connection in topology.DEVICES]
-    if sorted(grouped) != sorted(expected):
-        missing = sorted(set(expected) - set(grouped))
-        extra = sorted(set(grouped) - set(expected))
-        raise SchematicError(
-            f"schematic.GROUPS does not match topology.DEVICES: missing {missing}, not in topology {extra}"
-        )
 
 
 def _device(device, x: int, y: int) -> str:

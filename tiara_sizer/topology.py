@@ -1,10 +1,10 @@
-"""Connectivity of the peak-polarity detector; sizes come from the design file."""
+"""Connectivity of the detector's topologies; sizes come from the design file."""
 
 from dataclasses import dataclass
 
 CELL = "pulse_detector"
 
-# subcircuit port order
+# subcircuit port order, shared by every topology so that every bench runs on each
 PORTS = ("INP", "INN", "OUTP", "OUTN", "RST", "EN", "IBIAS", "VDD", "VSS")
 
 PORT_DIRECTIONS = {
@@ -17,6 +17,10 @@ PORT_DIRECTIONS = {
 PROBED = ("LP", "LN")
 
 
+class TopologyError(Exception):
+    pass
+
+
 @dataclass(frozen=True)
 class Connection:
     name: str
@@ -27,41 +31,70 @@ class Connection:
     bulk: str
 
 
-DEVICES = (
-    # input pair and enable switch
-    Connection("input_p", "nmos", "DP", "INP", "TAIL", "VSS"),
-    Connection("input_n", "nmos", "DN", "INN", "TAIL", "VSS"),
-    Connection("enable", "nmos", "TAIL", "EN", "VSS", "VSS"),
-    Connection("link", "nmos", "DP", "VDD", "DN", "VSS"),
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    about: str
+    # (title, connections) in schematic column order
+    groups: tuple
 
-    # latch
-    Connection("cross_n_p", "nmos", "LP", "LN", "DP", "VSS"),
-    Connection("cross_n_n", "nmos", "LN", "LP", "DN", "VSS"),
-    Connection("cross_p_p", "pmos", "LP", "LN", "VDD", "VDD"),
-    Connection("cross_p_n", "pmos", "LN", "LP", "VDD", "VDD"),
-    Connection("damping_p", "pmos", "LP", "VBP", "VDD", "VDD"),
-    Connection("damping_n", "pmos", "LN", "VBP", "VDD", "VDD"),
+    @property
+    def devices(self) -> tuple:
+        return tuple(connection for _, connections in self.groups for connection in connections)
 
-    # reset
-    Connection("reset_p", "pmos", "LP", "RSTB", "VDD", "VDD"),
-    Connection("reset_n", "pmos", "LN", "RSTB", "VDD", "VDD"),
-    Connection("reset_inverter_up", "pmos", "RSTB", "RST", "VDD", "VDD"),
-    Connection("reset_inverter_down", "nmos", "RSTB", "RST", "VSS", "VSS"),
+    def nets(self) -> set:
+        return {net for connection in self.devices
+                for net in (connection.drain, connection.gate, connection.source, connection.bulk)}
 
-    # bias
-    Connection("bias_diode", "nmos", "IBIAS", "IBIAS", "VSS", "VSS"),
-    Connection("bias_mirror", "nmos", "VBP", "IBIAS", "VSS", "VSS"),
-    Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
-    Connection("input_bias_p", "nmos", "INP", "VDD", "IBIAS", "VSS"),
-    Connection("input_bias_n", "nmos", "INN", "VDD", "IBIAS", "VSS"),
 
-    # output stage
-    Connection("trip_p", "pmos", "SP", "LP", "VDD", "VDD"),
-    Connection("trip_n", "pmos", "SN", "LN", "VDD", "VDD"),
-    Connection("trip_load_p", "nmos", "SP", "IBIAS", "VSS", "VSS"),
-    Connection("trip_load_n", "nmos", "SN", "IBIAS", "VSS", "VSS"),
-    Connection("output_up_p", "pmos", "OUTP", "SP", "VDD", "VDD"),
-    Connection("output_up_n", "pmos", "OUTN", "SN", "VDD", "VDD"),
-    Connection("output_down_p", "nmos", "OUTP", "SP", "VSS", "VSS"),
-    Connection("output_down_n", "nmos", "OUTN", "SN", "VSS", "VSS"),
+FIRST_CUT = Topology(
+    name="first_cut",
+    about="reference latch with a biased PMOS trip stage on each latch node",
+    groups=(
+        ("input pair and enable", (
+            Connection("input_p", "nmos", "DP", "INP", "TAIL", "VSS"),
+            Connection("input_n", "nmos", "DN", "INN", "TAIL", "VSS"),
+            Connection("enable", "nmos", "TAIL", "EN", "VSS", "VSS"),
+            Connection("link", "nmos", "DP", "VDD", "DN", "VSS"),
+        )),
+        ("latch", (
+            Connection("cross_n_p", "nmos", "LP", "LN", "DP", "VSS"),
+            Connection("cross_n_n", "nmos", "LN", "LP", "DN", "VSS"),
+            Connection("cross_p_p", "pmos", "LP", "LN", "VDD", "VDD"),
+            Connection("cross_p_n", "pmos", "LN", "LP", "VDD", "VDD"),
+            Connection("damping_p", "pmos", "LP", "VBP", "VDD", "VDD"),
+            Connection("damping_n", "pmos", "LN", "VBP", "VDD", "VDD"),
+        )),
+        ("reset", (
+            Connection("reset_p", "pmos", "LP", "RSTB", "VDD", "VDD"),
+            Connection("reset_n", "pmos", "LN", "RSTB", "VDD", "VDD"),
+            Connection("reset_inverter_up", "pmos", "RSTB", "RST", "VDD", "VDD"),
+            Connection("reset_inverter_down", "nmos", "RSTB", "RST", "VSS", "VSS"),
+        )),
+        ("bias", (
+            Connection("bias_diode", "nmos", "IBIAS", "IBIAS", "VSS", "VSS"),
+            Connection("bias_mirror", "nmos", "VBP", "IBIAS", "VSS", "VSS"),
+            Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
+            Connection("input_bias_p", "nmos", "INP", "VDD", "IBIAS", "VSS"),
+            Connection("input_bias_n", "nmos", "INN", "VDD", "IBIAS", "VSS"),
+        )),
+        ("output stage", (
+            Connection("trip_p", "pmos", "SP", "LP", "VDD", "VDD"),
+            Connection("trip_n", "pmos", "SN", "LN", "VDD", "VDD"),
+            Connection("trip_load_p", "nmos", "SP", "IBIAS", "VSS", "VSS"),
+            Connection("trip_load_n", "nmos", "SN", "IBIAS", "VSS", "VSS"),
+            Connection("output_up_p", "pmos", "OUTP", "SP", "VDD", "VDD"),
+            Connection("output_up_n", "pmos", "OUTN", "SN", "VDD", "VDD"),
+            Connection("output_down_p", "nmos", "OUTP", "SP", "VSS", "VSS"),
+            Connection("output_down_n", "nmos", "OUTN", "SN", "VSS", "VSS"),
+        )),
+    ),
 )
+
+TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT,)}
+
+
+def get(name: str) -> Topology:
+    if name not in TOPOLOGIES:
+        raise TopologyError(f"unknown topology {name!r}, expected one of {', '.join(sorted(TOPOLOGIES))}")
+    return TOPOLOGIES[name]

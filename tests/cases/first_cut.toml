@@ -1,8 +1,9 @@
-# Test case: a fixed copy of the first hand-sized detector, so tests do not move with the live design
+# Test case: a fixed copy of the first cut as committed at a6df545, so tests do not move with the live design
 # w is the total gate width of one device (all fingers), l the gate length, both in um.
 
 [detector]
 cell = "pulse_detector"
+topology = "first_cut"
 ibias_na = 100
 
 # input pair, interdigitated with dummies
@@ -56,13 +57,13 @@ fingers = 1
 multiplier = 1
 
 [devices.damping_p]
-w = 5.0
+w = 6.4
 l = 2.0
 fingers = 4
 multiplier = 1
 
 [devices.damping_n]
-w = 5.0
+w = 6.4
 l = 2.0
 fingers = 4
 multiplier = 1
@@ -125,26 +126,26 @@ multiplier = 1
 
 # output stage, a PMOS trip device on each latch node with a mirrored load, then an inverter
 [devices.trip_p]
-w = 0.5
-l = 0.13
-fingers = 1
+w = 2.0
+l = 0.3
+fingers = 2
 multiplier = 1
 
 [devices.trip_n]
-w = 0.5
-l = 0.13
-fingers = 1
+w = 2.0
+l = 0.3
+fingers = 2
 multiplier = 1
 
 [devices.trip_load_p]
 w = 0.3
-l = 2.0
+l = 4.0
 fingers = 1
 multiplier = 1
 
 [devices.trip_load_n]
 w = 0.3
-l = 2.0
+l = 4.0
 fingers = 1
 multiplier = 1
 

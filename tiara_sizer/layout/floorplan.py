@@ -24,6 +24,9 @@ HEAD_CLEARANCE = 150  # gate heads to the ring, beyond Gat.d
 TOP_CLEARANCE = rules.METAL_WIDTH + rules.METAL_SPACE  # Metal2 stub centres
 TIE_NETS = {"nmos": "VSS", "pmos": "VDD"}
 
+# topologies whose device rows rows_of() knows
+FLOORPLANNED = ("first_cut",)
+
 # differential nets whose routes are mirrored and kept off their neighbours
 MIRRORED = (("LP", "LN"), ("DP", "DN"))
 BOTTOM_CLEARANCE = max(primitives.STUB_METAL1 + rules.METAL1_SPACE, rules.VIA_SIZE + rules.VIA_SPACE)  # Metal1 stub centres
@@ -266,6 +269,9 @@ def link_columns(nets, wanted, low, high, mirrored=()):
 
 
 def build(design):
+    if design.topology.name not in FLOORPLANNED:
+        raise LayoutError(f"no floorplan for the topology {design.topology.name} yet, only for "
+                          f"{', '.join(FLOORPLANNED)}")
     drawing = primitives.Drawing()
     top = drawing.layout.create_cell(design.cell)
     rows = rows_of(design)

@@ -1,0 +1,348 @@
+import os
+import re
+import shutil
+import stat
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from support import FIRST_CUT, PDK_ROOT, REPO
+from tiara_sizer import burst, cli, threshold
+from tiara_sizer.threshold import Outcome, Threshold
+
+LIMITS = REPO / "signoff" / "pulse_detector.limits.toml"
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+SUPPLY = 1.2
+STEP = 25e-12
+EDGE = 50e-12
+
+
+def responder(level, calls=None):
+    """A fake detector that decides every amplitude from level up."""
+    def probe(amplitude):
+        if calls is not None:
+            calls.append(amplitude)
+        if amplitude >= level:
+            return Outcome(True, threshold.PASSED, 1.0)
+        return Outcome(False, "no decision in the window", 20.0)
+    return probe
+
+
+# bisection against a fake responder
+
+@pytest.mark.parametrize("level", [1.2e-3, 3.3e-3, 29.9e-3, 130.2e-3, 239.7e-3])
+def test_finds_a_level_inside_the_range(level):
+    found = threshold.bisect(responder(level))
+    assert found.state == "found"
+    assert level <= found.volts <= level + threshold.RESOLUTION
+
+
+def test_just_past_the_low_end_prints_as_at_most_1_mv():
+    found = threshold.bisect(responder(0.8e-3))
+    assert found.state == "below"
+    assert found.text() == "1 mV or less"
+
+
+def test_just_past_the_high_end_prints_as_above_240_mv():
+    found = threshold.bisect(responder(240.3e-3))
+    assert found.state == "above"
+    assert found.text() == "above 240 mV"
+
+
+def test_exactly_at_the_ends():
+    assert threshold.bisect(responder(1e-3)).state == "below"
+    at_top = threshold.bisect(responder(240e-3))
+    assert (at_top.state, at_top.volts) == ("found", 240e-3)
+
+
+def test_probes_stay_inside_the_range():
+    calls = []
+    threshold.bisect(responder(57.1e-3, calls))
+    assert min(calls) == threshold.LOWEST and max(calls) == threshold.HIGHEST
+    assert len(calls) <= len(threshold.GRID) + 8
+
+
+def test_a_response_that_is_not_monotonic_is_an_error():
+    def probe(amplitude):
+        passed = 10e-3 <= amplitude < 100e-3
+        return Outcome(passed, threshold.PASSED if passed else "no decision in the window", 1.0)
+
+    with pytest.raises(threshold.ThresholdError, match="not monotonic"):
+        threshold.bisect(probe)
+
+
+def test_an_idle_fire_stops_the_bisection():
+    calls = []
+
+    def probe(amplitude):
+        calls.append(amplitude)
+        return Outcome(False, threshold.IDLE_FIRE, 20.0)
+
+    found = threshold.bisect(probe)
+    assert found.state == "idle"
+    assert found.text() == "fires at idle"
+    assert calls == [threshold.HIGHEST]
+
+
+# the worse sign
+
+ORDERED = [
+    Threshold("below"),
+    Threshold("found", 12e-3),
+    Threshold("found", 30.5e-3),
+    Threshold("above"),
+    Threshold("idle"),
+]
+
+
+@pytest.mark.parametrize("lower, higher", [(ORDERED[i], ORDERED[i + 1]) for i in range(len(ORDERED) - 1)])
+def test_worse_sign_in_both_orders(lower, higher):
+    assert threshold.worse(lower, higher) == higher
+    assert threshold.worse(higher, lower) == higher
+
+
+# one probe's outcome from its waveforms
+
+def probe_run(folder, outp=None, outn=None, end=None, rows=None):
+    """A probe table whose outputs fall at the given times after onset."""
+    end = end if end is not None else threshold.ONSET + threshold.HOLD
+    time = np.arange(0, end + STEP / 2, STEP)
+
+    def output(fall):
+        if fall is None:
+            return np.full_like(time, SUPPLY)
+        return SUPPLY * (1 - np.clip((time - threshold.ONSET - fall) / EDGE, 0, 1))
+
+    columns = [output(outp), output(outn), np.full_like(time, 1.1), np.full_like(time, 1.1)]
+    table = np.column_stack([time, *columns])
+    if rows is not None:
+        table = table[:rows]
+    np.savetxt(folder / "probe.txt", table, fmt="%.8e", header=" ".join(["time", *threshold.VECTORS]), comments="")
+    return folder
+
+
+# the output crosses VDD/2 half an edge after its fall starts
+@pytest.mark.parametrize("kind, fall, passed, decision_ns", [
+    ("burst", 2.95e-9, True, 2.975),
+    ("burst", 3.00e-9, False, 3.025),
+    ("step", 19.95e-9, True, 19.975),
+    ("step", 20.05e-9, False, 20.0),
+])
+def test_decision_limit_of_each_kind(tmp_path, kind, fall, passed, decision_ns):
+    outcome = threshold.read_outcome(probe_run(tmp_path, outp=fall), kind, "pos", SUPPLY)
+    assert outcome.passed is passed
+    assert outcome.decision_ns == pytest.approx(decision_ns, abs=0.01)
+
+
+def test_the_wrong_output_is_no_decision(tmp_path):
+    outcome = threshold.read_outcome(probe_run(tmp_path, outn=1e-9), "burst", "pos", SUPPLY)
+    assert not outcome.passed
+    outcome = threshold.read_outcome(probe_run(tmp_path, outn=1e-9), "burst", "neg", SUPPLY)
+    assert outcome.passed
+
+
+def test_an_output_low_before_onset_is_an_idle_fire(tmp_path):
+    outcome = threshold.read_outcome(probe_run(tmp_path, outn=-10e-9), "step", "pos", SUPPLY)
+    assert (outcome.passed, outcome.reason) == (False, threshold.IDLE_FIRE)
+
+
+def test_a_short_run_is_refused(tmp_path):
+    with pytest.raises(threshold.ThresholdError, match="before"):
+        threshold.read_outcome(probe_run(tmp_path, end=threshold.ONSET + 30e-9), "burst", "pos", SUPPLY)
+
+
+# decks
+
+def test_burst_deck_carries_the_unit_burst_and_the_sign(tmp_path):
+    corner = threshold.load_corners(LIMITS)["ss_hot"]
+    deck = threshold.deck_text(corner, tmp_path / "net.spice", tmp_path, "burst", "neg", 30e-3)
+    assert ".lib " + str(tmp_path / "models" / "cornerMOSlv.lib") + " mos_ss" in deck
+    assert ".temp 125" in deck and ".param vdd=1.08 iref=9e-08" in deck
+    assert "\n".join(burst.pwl_lines()) in deck
+    assert "Bsp sp 0 V = -0.015 * v(unit)" in deck
+    assert f"Xunit unit unit_burst delay={threshold.ONSET:g}" in deck
+
+
+def test_step_deck_holds_the_step(tmp_path):
+    corner = threshold.load_corners(LIMITS)["tt"]
+    deck = threshold.deck_text(corner, tmp_path / "net.spice", tmp_path, "step", "pos", 63.5e-3)
+    assert f"Vunit unit 0 pwl(0 0 {threshold.ONSET:g} 0 {threshold.ONSET + EDGE:g} 1)" in deck
+    assert "Bsp sp 0 V = 0.03175 * v(unit)" in deck
+
+
+def test_a_mismatch_sample_takes_the_mismatch_library_and_its_seed(tmp_path):
+    corners = threshold.load_corners(LIMITS)
+    sample = threshold.Corner(**{**corners["tt"].__dict__, "seed": 7})
+    lines = threshold.header(sample, tmp_path)
+    assert lines[:2] == [f".lib {tmp_path}/models/cornerMOSlv.lib mos_tt_mismatch", ".option seed=7"]
+    assert sample.label == "tt_sample_7"
+
+    slow = threshold.Corner(**{**corners["ss_hot"].__dict__, "seed": 7})
+    with pytest.raises(threshold.ThresholdError, match="tt only"):
+        threshold.header(slow, tmp_path)
+
+
+def test_corners_of_the_limits_file():
+    corners = threshold.load_corners(LIMITS)
+    assert list(corners) == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf_hot", "fs_cold"]
+    assert corners["ff_cold"] == threshold.Corner("ff_cold", "ff", 1.32, -40.0, 1.1e-7)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.2\ntemp = 27\n", "params.iref"),
+    ("kind = 'analog'\n", "no corners"),
+    ("[[corner]\n", "bad TOML"),
+])
+def test_broken_limits_are_refused(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(threshold.ThresholdError, match=words):
+        threshold.load_corners(path)
+
+
+# runs through a stand-in for ngspice
+
+def fake_ngspice(folder, body):
+    """Put an executable named ngspice first on PATH, running the shell body in the run folder."""
+    bin_dir = folder / "bin"
+    bin_dir.mkdir()
+    program = bin_dir / "ngspice"
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    return f"{bin_dir}{os.pathsep}{os.environ['PATH']}"
+
+
+@pytest.mark.parametrize("body, words", [
+    ("exit 1", "ngspice exited with 1"),
+    ("exit 0", "cannot read"),
+    (": > probe.txt", "empty"),
+    ("printf 'time v(outp) v(outn) v(xdut.lp) v(xdut.ln)\\n0 1.2 1.2 1.1\\n' > probe.txt", "expected 5 numbers"),
+    ("printf 'time v(outp)\\n0 1.2\\n1e-9 1.2\\n' > probe.txt", "header"),
+])
+def test_a_failed_or_garbled_run_is_an_error(tmp_path, monkeypatch, body, words):
+    netlist = tmp_path / "pulse_detector.spice"
+    netlist.write_text(".subckt pulse_detector\n.ends\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, body))
+    runner = threshold.Runner(netlist, tmp_path / "work")
+    corner = threshold.load_corners(LIMITS)["tt"]
+
+    with pytest.raises(threshold.ThresholdError, match=words):
+        runner.probe(corner, "burst", "pos", 30e-3)
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(threshold.ThresholdError, match="not found"):
+        threshold.Runner(tmp_path / "absent.spice", tmp_path / "work")
+
+
+def test_unknown_corner_is_refused(tmp_path, capsys):
+    status = cli.main(["threshold", "--corner", "nokit_hot", "--work", str(tmp_path)])
+    assert status == 1
+    assert "unknown corner nokit_hot" in capsys.readouterr().err
+
+
+# the table
+
+def test_table_prints_the_worse_sign():
+    corner = threshold.Corner("tt", "tt", 1.2, 27, 1e-7)
+    row = threshold.Row(corner, {
+        ("step", "pos"): Threshold("found", 40e-3), ("step", "neg"): Threshold("found", 45.5e-3),
+        ("burst", "pos"): Threshold("above"), ("burst", "neg"): Threshold("found", 200e-3),
+    })
+    lines = threshold.table([row]).splitlines()
+    assert lines[0].split("  ")[0] == "corner"
+    assert lines[1].split() == ["tt", "40.0", "mV", "45.5", "mV", "45.5", "mV", "above", "240", "mV", "200.0", "mV",
+                                "above", "240", "mV"]
+
+
+# the first cut at tt, and a second simulation of its step threshold
+
+STEP_CHECK = """\
+* step check, independent of the threshold probe deck
+.lib {models}/models/cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd=1.2 iref=100n
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Iref vdd ibias {{iref}}
+Ven en 0 {{vdd}}
+Vrst rst 0 pulse(0 {{vdd}} 0 50p 50p 1n 1)
+Vsp sp 0 pwl(0 0 101.1n 0 101.15n {half})
+Vsn sn 0 pwl(0 0 101.1n 0 101.15n {minus_half})
+Rsp sp ap 1k
+Rsn sn an 1k
+Cp ap inp 1p
+Cn an inn 1p
+Xdut inp inn outp outn rst en ibias vdd 0 pulse_detector
+Cloadp outp 0 5f
+Cloadn outn 0 5f
+.control
+set num_threads=1
+tran 100p 151.1n
+meas tran low_before find v(outp) at=101.1n
+meas tran outn_least min v(outn) from=101.1n to=151.1n
+meas tran fall when v(outp)=0.6 fall=1 from=101.1n
+let decision_ns = (fall - 101.1e-9) * 1e9
+echo "check_before = $&low_before"
+echo "check_outn = $&outn_least"
+echo "check_decision_ns = $&decision_ns"
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def first_cut_at_tt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("first_cut")
+    result = subprocess.run(
+        [sys.executable, "-m", "tiara_sizer.cli", "threshold", "--design", str(FIRST_CUT), "--corner", "tt",
+         "--work", str(folder / "work")],
+        cwd=REPO, env=dict(os.environ, PYTHONPATH=str(REPO), HOME=str(folder)),
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    print(result.stdout)
+    return result.stdout, folder / "work" / "first_cut" / "xschem" / "pulse_detector.spice"
+
+
+def test_first_cut_thresholds_at_tt(first_cut_at_tt):
+    table, _ = first_cut_at_tt
+    header, row = table.splitlines()
+    assert header.split("  ")[0] == "corner"
+    assert row.startswith("tt ")
+
+    # held steps decide at 40 to 93 mV over the corners, and no 1 ns burst up to 240 mV decides in 3 ns
+    cells = re.split(r"\s{2,}", row)[1:]
+    steps = [float(cell.split()[0]) for cell in cells[:3]]
+    assert all(40 <= step <= 93 for step in steps)
+    assert cells[3:] == ["above 240 mV"] * 3
+
+
+def run_step_check(folder, netlist, amplitude):
+    folder.mkdir()
+    shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
+    deck = STEP_CHECK.format(models=MODELS, netlist=netlist, half=amplitude / 2, minus_half=-amplitude / 2)
+    (folder / "check.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder,
+                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return dict(re.findall(r"^(check_\w+) = (\S+)$", result.stdout, re.MULTILINE))
+
+
+def test_step_threshold_against_a_second_simulation(first_cut_at_tt, tmp_path):
+    table, netlist = first_cut_at_tt
+    cells = re.split(r"\s{2,}", table.splitlines()[1])
+    level = float(cells[1].split()[0]) * 1e-3
+
+    above = run_step_check(tmp_path / "above", netlist, level + 1e-3)
+    assert float(above["check_before"]) > 0.6
+    assert float(above["check_outn"]) > 0.6
+    assert 0 < float(above["check_decision_ns"]) <= 20
+
+    # one millivolt below, the output never falls, so ngspice's meas finds no crossing
+    below = run_step_check(tmp_path / "below", netlist, level - 1e-3)
+    assert float(below["check_before"]) > 0.6
+    assert "check_decision_ns" not in below or float(below["check_decision_ns"]) > 20

@@ -1,0 +1,57 @@
+"""SPICE netlist of a design, from its schematic through xschem in batch mode."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from tiara_sizer import schematic
+from tiara_sizer.design import Design
+
+
+class NetlistError(Exception):
+    pass
+
+
+def xschemrc(pdk_root) -> Path:
+    return Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
+
+
+def write(design: Design, out_dir, source: str, pdk_root=None) -> Path:
+    """Write the schematic into out_dir and netlist it there as CELL.spice."""
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    rcfile = xschemrc(pdk_root)
+    program = shutil.which("xschem")
+    if not program:
+        raise NetlistError("xschem is not on PATH")
+    if not rcfile.is_file():
+        raise NetlistError(f"{rcfile} not found, set PDK_ROOT")
+
+    out_dir = Path(out_dir)
+    schematic.write(design, out_dir, source)
+    target = out_dir / f"{design.cell}.spice"
+    target.unlink(missing_ok=True)
+
+    # xschem in batch mode stops unless $HOME/.xschem exists, and it keeps
+    # only the last --tcl, so both settings share one
+    home = Path(os.environ.get("HOME", "~")).expanduser()
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root))
+    result = subprocess.run(
+        [program, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+         "--tcl", "set top_is_subckt 1; set undo_type memory",
+         "-o", str(out_dir), str(out_dir / f"{design.cell}.sch")],
+        env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
+    if result.returncode != 0:
+        raise NetlistError(f"xschem exited with {result.returncode}: {(result.stdout + result.stderr).strip()[-2000:]}")
+
+    # xschem exits 0 even when a symbol is missing
+    if not target.is_file():
+        raise NetlistError(f"xschem wrote no {target}")
+    text = target.read_text()
+    if "IS MISSING" in text:
+        raise NetlistError(f"{target}: a symbol is missing")
+    if not any(line.startswith(f".subckt {design.cell} ") for line in text.splitlines()):
+        raise NetlistError(f"{target}: no .subckt {design.cell} line")
+    return target

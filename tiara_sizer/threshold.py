@@ -1,0 +1,321 @@
+"""Step and burst thresholds of a design, by bisection on ngspice runs of the bench conditions.
+
+A probe runs one stimulus of one sign at one amplitude and reports whether the correct
+output fell in time and held. The bisection first probes a coarse grid over the whole
+range, so a response that is not monotonic in amplitude is caught, then halves the
+bracket between the largest failing and the smallest passing grid point.
+"""
+
+import os
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from tiara_sizer import burst, measure
+
+LOWEST = 1e-3
+HIGHEST = 240e-3
+RESOLUTION = 0.5e-3
+GRID = (1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3, 64e-3, 128e-3, 240e-3)
+
+KINDS = ("step", "burst")
+SIGNS = ("pos", "neg")
+
+# decision limits
+LIMITS = {"step": 20e-9, "burst": 3e-9}
+
+# bench timing
+SETTLE = 100e-9
+PULSE = 1e-9
+EDGE = 50e-12
+WINDOW = 20e-9
+HOLD = 50e-9
+ONSET = SETTLE + PULSE + 2 * EDGE
+
+VECTORS = ("v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)")
+
+PASSED = "decided"
+IDLE_FIRE = "an output was already low at onset"
+
+
+class ThresholdError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    iref: float
+    seed: int | None = None
+
+    @property
+    def label(self) -> str:
+        return self.name if self.seed is None else f"{self.name}_sample_{self.seed}"
+
+
+@dataclass(frozen=True)
+class Outcome:
+    passed: bool
+    reason: str
+    decision_ns: float
+
+
+@dataclass(frozen=True)
+class Threshold:
+    """A bisection's result: volts when found, else the state that stands in for it."""
+    state: str  # found, below, above or idle
+    volts: float | None = None
+    reason: str = ""
+
+    @property
+    def rank(self):
+        order = {"below": 0, "found": 1, "above": 2, "idle": 3}
+        return order[self.state], self.volts or 0.0
+
+    def text(self) -> str:
+        if self.state == "found":
+            return f"{self.volts * 1e3:.1f} mV"
+        if self.state == "below":
+            return f"{LOWEST * 1e3:g} mV or less"
+        if self.state == "above":
+            return f"above {HIGHEST * 1e3:g} mV"
+        return "fires at idle"
+
+
+def worse(first: Threshold, second: Threshold) -> Threshold:
+    return second if second.rank > first.rank else first
+
+
+def bisect(probe, lowest=LOWEST, highest=HIGHEST, resolution=RESOLUTION, grid=GRID) -> Threshold:
+    """Smallest amplitude for which probe(amplitude) passes, to within resolution."""
+    points = sorted({*grid, lowest, highest})
+    if points[0] != lowest or points[-1] != highest:
+        raise ThresholdError(f"the grid runs outside {lowest} to {highest}")
+
+    outcomes = {}
+    for amplitude in reversed(points):
+        outcome = probe(amplitude)
+        if outcome.reason == IDLE_FIRE:
+            return Threshold("idle", reason=outcome.reason)
+        outcomes[amplitude] = outcome
+    _check_monotonic(outcomes)
+
+    if not outcomes[highest].passed:
+        return Threshold("above", reason=outcomes[highest].reason)
+    if outcomes[lowest].passed:
+        return Threshold("below", reason=outcomes[lowest].reason)
+
+    failing = max(amplitude for amplitude, outcome in outcomes.items() if not outcome.passed)
+    passing = min(amplitude for amplitude, outcome in outcomes.items() if outcome.passed)
+    while passing - failing > resolution:
+        middle = (failing + passing) / 2
+        outcome = probe(middle)
+        if outcome.reason == IDLE_FIRE:
+            return Threshold("idle", reason=outcome.reason)
+        outcomes[middle] = outcome
+        if outcome.passed:
+            passing = middle
+        else:
+            failing = middle
+    return Threshold("found", passing, outcomes[passing].reason)
+
+
+def _check_monotonic(outcomes):
+    amplitudes = sorted(outcomes)
+    for lower, higher in zip(amplitudes, amplitudes[1:]):
+        if outcomes[lower].passed and not outcomes[higher].passed:
+            raise ThresholdError(f"not monotonic in amplitude: decided at {lower * 1e3:g} mV but not at "
+                                 f"{higher * 1e3:g} mV ({outcomes[higher].reason})")
+
+
+# corners
+
+def load_corners(path) -> dict:
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            data = tomllib.load(stream)
+    except OSError as error:
+        raise ThresholdError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ThresholdError(f"{path}: bad TOML: {error}") from None
+
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            float(entry["params"]["iref"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ThresholdError(f"{path}: a corner lacks name, process, vdd, temp or params.iref ({error})") from None
+        corners[corner.name] = corner
+    if not corners:
+        raise ThresholdError(f"{path}: no corners")
+    return corners
+
+
+def header(corner: Corner, models: Path) -> list[str]:
+    library = models / "models" / "cornerMOSlv.lib"
+    if corner.seed is None:
+        lines = [f".lib {library} mos_{corner.process}"]
+    else:
+        if corner.process != "tt":
+            raise ThresholdError(f"mismatch samples run at tt only, not at {corner.name}")
+        lines = [f".lib {library} mos_tt_mismatch", f".option seed={corner.seed}"]
+    return lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g} iref={corner.iref:g}"]
+
+
+# decks
+
+def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str, amplitude: float) -> str:
+    if kind not in KINDS or sign not in SIGNS:
+        raise ThresholdError(f"unknown stimulus {kind} {sign}")
+    signed = amplitude if sign == "pos" else -amplitude
+    stop = ONSET + HOLD
+
+    if kind == "burst":
+        unit = [
+            ".subckt unit_burst out delay=0",
+            "Vburst out 0 pwl(",
+            *burst.pwl_lines(),
+            "+ ) td={delay}",
+            ".ends",
+            f"Xunit unit unit_burst delay={ONSET:g}",
+        ]
+    else:
+        unit = [f"Vunit unit 0 pwl(0 0 {ONSET:g} 0 {ONSET + EDGE:g} 1)"]
+
+    lines = [
+        f"* {kind} threshold probe, {sign} sign, {amplitude * 1e3:g} mV at {corner.label}",
+        *header(corner, models),
+        f".include {netlist}",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd ibias {iref}",
+        "Ven en 0 {vdd}",
+        f"Vrst rst 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PULSE:g} 1)",
+        "",
+        *unit,
+        f"Bsp sp 0 V = {signed / 2:.6g} * v(unit)",
+        "Esn sn 0 sp 0 -1",
+        "Rsp sp ap 1k",
+        "Rsn sn an 1k",
+        "Cp ap inp 1p",
+        "Cn an inn 1p",
+        "",
+        "Xdut inp inn outp outn rst en ibias vdd 0 pulse_detector",
+        "Cloadp outp 0 5f",
+        "Cloadn outn 0 5f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 100p {stop:g}",
+        f"wrdata probe.txt {' '.join(VECTORS)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_outcome(folder, kind: str, sign: str, vdd: float) -> Outcome:
+    waves = measure.read_waveforms(Path(folder) / "probe.txt", VECTORS)
+    stop = ONSET + HOLD
+    if waves.time[-1] < stop * (1 - 1e-6):
+        raise ThresholdError(f"{folder}: the run ends at {waves.time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    decision = measure.decide(waves, sign, ONSET, WINDOW, vdd, waves.time[-1], "end of the run")
+    if decision.reason == IDLE_FIRE:
+        return Outcome(False, IDLE_FIRE, decision.decision_ns)
+    if not decision.polarity_ok:
+        return Outcome(False, decision.reason, decision.decision_ns)
+    if decision.decision_ns > LIMITS[kind] * 1e9:
+        return Outcome(False, f"decided in {decision.decision_ns:.3f} ns", decision.decision_ns)
+    return Outcome(True, PASSED, decision.decision_ns)
+
+
+class Runner:
+    """Runs probes of one design in numbered folders, one ngspice process and thread each."""
+
+    def __init__(self, netlist, work, pdk_root=None):
+        self.netlist = Path(netlist).resolve()
+        self.work = Path(work)
+        self.pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+        self.models = self.pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        if not (self.models / ".spiceinit").is_file():
+            raise ThresholdError(f"{self.models / '.spiceinit'} not found, set PDK_ROOT")
+        if not shutil.which("ngspice"):
+            raise ThresholdError("ngspice is not on PATH")
+        if not self.netlist.is_file():
+            raise ThresholdError(f"{self.netlist} not found")
+
+    def probe(self, corner: Corner, kind: str, sign: str, amplitude: float) -> Outcome:
+        folder = self.work / corner.label / f"{kind}_{sign}_{amplitude * 1e6:.0f}uv"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / "probe.sp").write_text(deck_text(corner, self.netlist, self.models, kind, sign, amplitude))
+        shutil.copy(self.models / ".spiceinit", folder / ".spiceinit")
+
+        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.pdk_root), OMP_NUM_THREADS="1")
+        with (folder / "probe.log").open("w") as log:
+            result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise ThresholdError(f"{folder}: ngspice exited with {result.returncode}, see probe.log")
+        try:
+            return read_outcome(folder, kind, sign, corner.vdd)
+        except measure.MeasureError as error:
+            raise ThresholdError(f"{folder}: {error}") from None
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: Corner
+    thresholds: dict  # (kind, sign) -> Threshold
+
+    def worst(self, kind: str) -> Threshold:
+        return worse(self.thresholds[(kind, "pos")], self.thresholds[(kind, "neg")])
+
+
+def measure_all(runner: Runner, corners, jobs: int) -> list[Row]:
+    """Every bisection of every corner, spread over jobs workers."""
+    tasks = [(corner, kind, sign) for corner in corners for kind in KINDS for sign in SIGNS]
+
+    def one(task):
+        corner, kind, sign = task
+        return bisect(lambda amplitude: runner.probe(corner, kind, sign, amplitude))
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(one, tasks))
+
+    rows = []
+    for corner in corners:
+        found = {(kind, sign): result for (task_corner, kind, sign), result in zip(tasks, results)
+                 if task_corner == corner}
+        rows.append(Row(corner, found))
+    return rows
+
+
+def table(rows) -> str:
+    columns = ("corner", "step pos", "step neg", "step worse", "burst pos", "burst neg", "burst worse")
+    lines = []
+    for row in rows:
+        cells = [row.corner.label]
+        for kind in KINDS:
+            cells += [row.thresholds[(kind, "pos")].text(), row.thresholds[(kind, "neg")].text(),
+                      row.worst(kind).text()]
+        lines.append(cells)
+    widths = [max(len(column), *(len(line[index]) for line in lines)) for index, column in enumerate(columns)]
+    text = ["  ".join(column.ljust(width) for column, width in zip(columns, widths)).rstrip()]
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join(text)
+
+
+def default_jobs() -> int:
+    return max(1, (os.cpu_count() or 2) - 1)
