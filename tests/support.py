@@ -6,6 +6,7 @@ from tiara_sizer import topology
 REPO = Path(__file__).resolve().parents[1]
 DESIGN = REPO / "designs" / "pulse_detector.toml"
 FIRST_CUT = REPO / "tests" / "cases" / "first_cut.toml"
+STUDY = sorted((REPO / "designs" / "study").glob("*.toml"))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 VALID_DEVICE = {"w": "1.0", "l": "0.5", "fingers": "1", "multiplier": "1"}

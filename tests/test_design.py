@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from support import FIRST_CUT, DESIGN, design_text, write_design
+from support import FIRST_CUT, DESIGN, STUDY, design_text, write_design
 from tiara_sizer import design, topology
 
 
@@ -24,6 +24,28 @@ def test_reads_the_pulse_detector():
     pair = design.load(FIRST_CUT).devices["input_p"]
     assert (pair.w, pair.l, pair.fingers, pair.multiplier) == (4.0, 2.0, 4, 1)
     assert pair.finger_w == 1.0
+
+
+@pytest.mark.parametrize("path", STUDY, ids=[path.stem for path in STUDY])
+def test_reads_each_study_design_on_its_topology(path):
+    loaded = design.load(path)
+    assert loaded.topology.name == path.stem
+    assert list(loaded.devices) == [connection.name for connection in loaded.topology.devices]
+
+
+def test_a_device_of_another_topology_is_refused(tmp_path):
+    path = write_design(tmp_path, design_text(extra_devices=["replica"]))
+    with pytest.raises(design.DesignError, match="devices.replica: unknown device, not in the topology first_cut"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("chosen", sorted(topology.TOPOLOGIES))
+def test_every_topology_connects_the_ports_and_the_probed_nets(chosen):
+    connections = topology.get(chosen).devices
+    names = [connection.name for connection in connections]
+    assert len(names) == len(set(names))
+    assert set(topology.PORTS) | set(topology.PROBED) <= topology.get(chosen).nets()
+    assert {connection.kind for connection in connections} == {"nmos", "pmos"}
 
 
 def test_device_is_frozen():

@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from support import DESIGN, design_text, write_design
+from support import DESIGN, STUDY, design_text, write_design
 from tiara_sizer import cli, design, topology
 from tiara_sizer.layout import floorplan, primitives, rules
 
@@ -229,3 +229,9 @@ def test_two_mirrored_pairs_keep_their_links_apart():
     assert columns["LP"] == -columns["LN"] and columns["DP"] == -columns["DN"]
     xs = sorted(columns.values())
     assert min(b - a for a, b in zip(xs, xs[1:])) >= floorplan.LINK_PITCH
+
+
+@pytest.mark.parametrize("path", STUDY, ids=[path.stem for path in STUDY])
+def test_a_topology_without_a_floorplan_is_refused(tmp_path, path):
+    with pytest.raises(primitives.LayoutError, match=f"no floorplan for the topology {path.stem}"):
+        floorplan.write(design.load(path), tmp_path / "study.gds")

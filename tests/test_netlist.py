@@ -1,6 +1,6 @@
 import pytest
 
-from support import DESIGN
+from support import DESIGN, STUDY
 from tiara_sizer import design, netlist, schematic, topology
 
 
@@ -54,3 +54,18 @@ def test_netlist_command_writes_the_subcircuit(tmp_path, monkeypatch):
 def test_netlist_without_the_kit_is_refused(tmp_path):
     with pytest.raises(netlist.NetlistError, match="xschemrc not found"):
         netlist.write(design.load(DESIGN), tmp_path / "out", "designs/pulse_detector.toml", pdk_root=tmp_path / "nokit")
+
+
+@pytest.mark.parametrize("path", STUDY, ids=[path.stem for path in STUDY])
+def test_study_design_netlists_with_its_own_devices(tmp_path, monkeypatch, path):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    loaded = design.load(path)
+
+    lines = netlist.write(loaded, tmp_path / "out", path.name).read_text().splitlines()
+
+    expected = sorted(
+        f"XM{device.name} {device.drain} {device.gate} {device.source} {device.bulk} sg13_lv_{device.kind} "
+        f"w={device.w}u l={device.l}u ng={device.fingers} m={device.multiplier}"
+        for device in loaded.devices.values()
+    )
+    assert sorted(line for line in lines if line.startswith("XM")) == expected

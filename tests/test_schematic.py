@@ -1,6 +1,8 @@
 import re
 
-from support import FIRST_CUT, DESIGN, REPO, design_text, write_design
+import pytest
+
+from support import FIRST_CUT, DESIGN, REPO, STUDY, design_text, write_design
 from tiara_sizer import design, schematic, topology
 
 SOURCE = "designs/pulse_detector.toml"
@@ -32,6 +34,14 @@ def test_committed_files_match_a_rebuild(tmp_path):
     sheet, symbol = written(tmp_path)
     assert (REPO / "xschem" / "pulse_detector.sch").read_text() == sheet
     assert (REPO / "xschem" / "pulse_detector.sym").read_text() == symbol
+
+
+@pytest.mark.parametrize("path", STUDY, ids=[path.stem for path in STUDY])
+def test_committed_study_files_match_a_rebuild(tmp_path, path):
+    source = path.relative_to(REPO).as_posix()
+    schematic.write(design.load(path), tmp_path, source)
+    for name in ("pulse_detector.sch", "pulse_detector.sym"):
+        assert (REPO / "xschem" / "study" / path.stem / name).read_text() == (tmp_path / name).read_text()
 
 
 def test_version_record_comes_first_with_the_note(tmp_path):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from support import FIRST_CUT, PDK_ROOT, REPO
-from tiara_sizer import burst, cli, threshold
+from tiara_sizer import burst, cli, design, netlist, threshold
 from tiara_sizer.threshold import Outcome, Threshold
 
 LIMITS = REPO / "signoff" / "pulse_detector.limits.toml"
@@ -346,3 +346,55 @@ def test_step_threshold_against_a_second_simulation(first_cut_at_tt, tmp_path):
     below = run_step_check(tmp_path / "below", netlist, level - 1e-3)
     assert float(below["check_before"]) > 0.6
     assert "check_decision_ns" not in below or float(below["check_decision_ns"]) > 20
+
+
+# the burst threshold against the burst bench itself
+
+BURST_CHECKS = """\
+meas tran fall_pos when v(outp)={half} fall=1 from=101.1n
+meas tran outp_after max v(outp) from=104.1n to=151.1n
+meas tran outn_least min v(outn) from=101.1n to=151.1n
+let decision_ns = (fall_pos - 101.1e-9) * 1e9
+echo "check_decision_ns = $&decision_ns"
+echo "check_outp_after = $&outp_after"
+echo "check_outn_least = $&outn_least"
+"""
+
+
+def run_burst_bench(folder, netlist, corner, amplitude):
+    folder.mkdir()
+    shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
+    deck = (REPO / "benches" / "burst.sp").read_text()
+    deck = deck.replace(".param amplitude=30m", f".param amplitude={amplitude * 1e3:.3f}m")
+    deck = deck.replace(".endc", BURST_CHECKS.format(half=corner.vdd / 2) + ".endc")
+    title, body = deck.split("\n", 1)
+    header = [title, *threshold.header(corner, MODELS), f".include {netlist}"]
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(check_\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def test_burst_threshold_against_the_burst_bench(tmp_path, monkeypatch):
+    # No design decides a 1 ns burst inside the range, so this bisects above it: the
+    # reference latch at ff_cold decides a positive burst of 600 mV in about 1 ns, and
+    # one of 720 mV falls but lets go, so the range stops at 600 mV.
+    monkeypatch.setenv("HOME", str(tmp_path))
+    study = REPO / "designs" / "study" / "reference_latch.toml"
+    netlist_path = netlist.write(design.load(study), tmp_path / "xschem", "designs/study/reference_latch.toml")
+    corner = threshold.load_corners(LIMITS)["ff_cold"]
+    runner = threshold.Runner(netlist_path, tmp_path / "work")
+
+    found = threshold.bisect(lambda amplitude: runner.probe(corner, "burst", "pos", amplitude),
+                             lowest=240e-3, highest=600e-3, grid=(240e-3, 360e-3, 480e-3, 600e-3))
+    assert found.state == "found"
+
+    above = run_burst_bench(tmp_path / "above", netlist_path, corner, found.volts + 1e-3)
+    assert above["check_decision_ns"] <= 3
+    assert above["check_outp_after"] < corner.vdd / 2
+    assert above["check_outn_least"] > corner.vdd / 2
+
+    below = run_burst_bench(tmp_path / "below", netlist_path, corner, found.volts - 1e-3)
+    assert below["check_decision_ns"] > 3 or below["check_outp_after"] > corner.vdd / 2

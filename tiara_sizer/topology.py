@@ -91,7 +91,59 @@ FIRST_CUT = Topology(
     ),
 )
 
-TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT,)}
+# The first study attempt: the same latch with small latch nodes, EN holding it in
+# reset, the damping mirror fed from a replica of a pair finger whose gate sits a
+# triode drop above the pair's, and a skewed inverter straight off each latch node.
+REFERENCE_LATCH = Topology(
+    name="reference_latch",
+    about="reference latch with small latch nodes, a replica-biased damping mirror and skewed inverters",
+    groups=(
+        ("input pair and enable", (
+            Connection("input_p", "nmos", "DP", "INP", "TAIL", "VSS"),
+            Connection("input_n", "nmos", "DN", "INN", "TAIL", "VSS"),
+            Connection("enable", "nmos", "TAIL", "EN", "VSS", "VSS"),
+            Connection("link", "nmos", "DP", "VDD", "DN", "VSS"),
+        )),
+        ("latch", (
+            Connection("cross_n_p", "nmos", "LP", "LN", "DP", "VSS"),
+            Connection("cross_n_n", "nmos", "LN", "LP", "DN", "VSS"),
+            Connection("cross_p_p", "pmos", "LP", "LN", "VDD", "VDD"),
+            Connection("cross_p_n", "pmos", "LN", "LP", "VDD", "VDD"),
+            Connection("damping_p", "pmos", "LP", "VBP", "VDD", "VDD"),
+            Connection("damping_n", "pmos", "LN", "VBP", "VDD", "VDD"),
+        )),
+        ("reset, low while RST is high or EN is low", (
+            Connection("reset_p", "pmos", "LP", "RSTB", "VDD", "VDD"),
+            Connection("reset_n", "pmos", "LN", "RSTB", "VDD", "VDD"),
+            Connection("enable_inverter_up", "pmos", "ENB", "EN", "VDD", "VDD"),
+            Connection("enable_inverter_down", "nmos", "ENB", "EN", "VSS", "VSS"),
+            Connection("reset_nor_up_reset", "pmos", "RSTM", "RST", "VDD", "VDD"),
+            Connection("reset_nor_up_enable", "pmos", "RSTB", "ENB", "RSTM", "VDD"),
+            Connection("reset_nor_down_reset", "nmos", "RSTB", "RST", "VSS", "VSS"),
+            Connection("reset_nor_down_enable", "nmos", "RSTB", "ENB", "VSS", "VSS"),
+        )),
+        ("bias and replica", (
+            Connection("bias_offset", "nmos", "IBIAS", "VDD", "VBN", "VSS"),
+            Connection("bias_diode", "nmos", "VBN", "VBN", "VSS", "VSS"),
+            Connection("input_bias_p", "nmos", "INP", "VDD", "VBN", "VSS"),
+            Connection("input_bias_n", "nmos", "INN", "VDD", "VBN", "VSS"),
+            Connection("replica", "nmos", "VBP", "IBIAS", "VSS", "VSS"),
+            Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
+        )),
+        ("output stage", (
+            Connection("output_up_p", "pmos", "XP", "LP", "VDD", "VDD"),
+            Connection("output_down_p", "nmos", "XP", "LP", "VSS", "VSS"),
+            Connection("output_up_n", "pmos", "XN", "LN", "VDD", "VDD"),
+            Connection("output_down_n", "nmos", "XN", "LN", "VSS", "VSS"),
+            Connection("buffer_up_p", "pmos", "OUTP", "XP", "VDD", "VDD"),
+            Connection("buffer_down_p", "nmos", "OUTP", "XP", "VSS", "VSS"),
+            Connection("buffer_up_n", "pmos", "OUTN", "XN", "VDD", "VDD"),
+            Connection("buffer_down_n", "nmos", "OUTN", "XN", "VSS", "VSS"),
+        )),
+    ),
+)
+
+TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT, REFERENCE_LATCH)}
 
 
 def get(name: str) -> Topology:
