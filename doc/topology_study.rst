@@ -87,7 +87,7 @@ So attempt 1 is out of reach on three counts at ss_hot. One sigma of offset outw
 Results
 ~~~~~~~
 
-Schematic runs on commit 9238bfc with the attempt's netlist from ``make study``: ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10 -D schematic=build/study/reference_latch/pulse_detector.spice``, and ``tiara-sizer threshold --design designs/study/reference_latch.toml`` at the seven corners and samples 1 to 10. The first cut's columns come from the same two commands on its own netlist. Idle fires count the outputs low when each burst starts (burst bench) and the fires in the 200 ns after EN rises (enable bench).
+Schematic runs on commit 2bdcffd with the attempt's netlist from ``make study``: ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10 -D schematic=build/study/reference_latch/pulse_detector.spice``, and ``tiara-sizer threshold --design designs/study/reference_latch.toml`` at the seven corners and samples 1 to 10. The first cut's columns come from the same two commands on its own netlist. Idle fires count the outputs low when each burst starts (burst bench) and the fires in the 200 ns after EN rises (enable bench).
 
 =========  ====================  ====================  ============  ==========================  ===================  ==========
 Corner     Step threshold        Burst threshold       Decision at   Latch excursion at 30 mV    Idle current         Idle fires

@@ -6,7 +6,7 @@ tiara-sizer sizes low-power pulse detectors on IHP SG13G2 (sg13_lv_nmos and sg13
 
 The detector is a regenerative latch that is held just short of regeneration. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains. A cross-coupled PMOS pair closes the latch, and two damping PMOS, biased from IBIAS, keep both latch nodes (LP and LN) near VDD while no signal is present. A burst raises the pair current, the loop gain passes one, and the polarity of the burst decides which latch node falls. Each latch node drives a PMOS trip device with a mirrored load, which trips about 0.1 to 0.2 V below the node's idle level, and an inverter buffers it to a CMOS output. RST pulls both latch nodes back to VDD.
 
-This first cut holds its idle current at every corner but decides no 30 mV burst (doc/pulse_detector.rst gives its measured results and why it misses). A study of three topologies replaces it.
+This first cut holds its idle current at every corner but decides no 30 mV burst (doc/pulse_detector.rst gives its measured results and why it misses). A study of three topologies replaces it (doc/topology_study.rst). Each attempt is a design file under designs/study/ that names its topology, and tiara_sizer/topology.py keeps every topology's connectivity by name.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -28,7 +28,7 @@ Run the main job from the repository's root:
 
     make
 
-It installs the package, writes the schematic and netlists it with xschem into build/xschem/pulse_detector.spice (the LVS reference and the simulated schematic), and draws build/gds/pulse_detector.gds with klayout.db from the project's own primitives.
+It installs the package, writes the schematic and netlists it with xschem into build/xschem/pulse_detector.spice (the LVS reference and the simulated schematic), netlists each study design into build/study/NAME, and draws build/gds/pulse_detector.gds with klayout.db from the project's own primitives. `make schematic` rewrites the committed schematics in xschem/ and xschem/study/.
 
 Run the tests with:
 
@@ -39,6 +39,8 @@ Sign-off needs the `signoff` command installed on the machine, which runs the ki
     signoff run signoff/pulse_detector.toml
 
 Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst and enable. The burst and enable decks write their waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
+
+The benches run on a study design's schematic with `signoff sim signoff/pulse_detector.toml burst --schematic -D schematic=build/study/NAME/pulse_detector.spice`. `tiara-sizer threshold --design FILE [--corner NAME] [--sample N]` bisects the smallest held step decided within 20 ns and the smallest 1 ns burst decided within 3 ns, for both signs, in ngspice runs of its own under build/threshold.
 
 The tools come with the machine: xschem, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. `make` installs the Python package and pytest with pip.
 
