@@ -47,24 +47,29 @@ class Topology:
                 for net in (connection.drain, connection.gate, connection.source, connection.bulk)}
 
 
+# groups that the reference latch's topologies share
+INPUT_PAIR = ("input pair and enable", (
+    Connection("input_p", "nmos", "DP", "INP", "TAIL", "VSS"),
+    Connection("input_n", "nmos", "DN", "INN", "TAIL", "VSS"),
+    Connection("enable", "nmos", "TAIL", "EN", "VSS", "VSS"),
+    Connection("link", "nmos", "DP", "VDD", "DN", "VSS"),
+))
+
+LATCH = ("latch", (
+    Connection("cross_n_p", "nmos", "LP", "LN", "DP", "VSS"),
+    Connection("cross_n_n", "nmos", "LN", "LP", "DN", "VSS"),
+    Connection("cross_p_p", "pmos", "LP", "LN", "VDD", "VDD"),
+    Connection("cross_p_n", "pmos", "LN", "LP", "VDD", "VDD"),
+    Connection("damping_p", "pmos", "LP", "VBP", "VDD", "VDD"),
+    Connection("damping_n", "pmos", "LN", "VBP", "VDD", "VDD"),
+))
+
 FIRST_CUT = Topology(
     name="first_cut",
     about="reference latch with a biased PMOS trip stage on each latch node",
     groups=(
-        ("input pair and enable", (
-            Connection("input_p", "nmos", "DP", "INP", "TAIL", "VSS"),
-            Connection("input_n", "nmos", "DN", "INN", "TAIL", "VSS"),
-            Connection("enable", "nmos", "TAIL", "EN", "VSS", "VSS"),
-            Connection("link", "nmos", "DP", "VDD", "DN", "VSS"),
-        )),
-        ("latch", (
-            Connection("cross_n_p", "nmos", "LP", "LN", "DP", "VSS"),
-            Connection("cross_n_n", "nmos", "LN", "LP", "DN", "VSS"),
-            Connection("cross_p_p", "pmos", "LP", "LN", "VDD", "VDD"),
-            Connection("cross_p_n", "pmos", "LN", "LP", "VDD", "VDD"),
-            Connection("damping_p", "pmos", "LP", "VBP", "VDD", "VDD"),
-            Connection("damping_n", "pmos", "LN", "VBP", "VDD", "VDD"),
-        )),
+        INPUT_PAIR,
+        LATCH,
         ("reset", (
             Connection("reset_p", "pmos", "LP", "RSTB", "VDD", "VDD"),
             Connection("reset_n", "pmos", "LN", "RSTB", "VDD", "VDD"),
@@ -98,20 +103,8 @@ REFERENCE_LATCH = Topology(
     name="reference_latch",
     about="reference latch with small latch nodes, a replica-biased damping mirror and skewed inverters",
     groups=(
-        ("input pair and enable", (
-            Connection("input_p", "nmos", "DP", "INP", "TAIL", "VSS"),
-            Connection("input_n", "nmos", "DN", "INN", "TAIL", "VSS"),
-            Connection("enable", "nmos", "TAIL", "EN", "VSS", "VSS"),
-            Connection("link", "nmos", "DP", "VDD", "DN", "VSS"),
-        )),
-        ("latch", (
-            Connection("cross_n_p", "nmos", "LP", "LN", "DP", "VSS"),
-            Connection("cross_n_n", "nmos", "LN", "LP", "DN", "VSS"),
-            Connection("cross_p_p", "pmos", "LP", "LN", "VDD", "VDD"),
-            Connection("cross_p_n", "pmos", "LN", "LP", "VDD", "VDD"),
-            Connection("damping_p", "pmos", "LP", "VBP", "VDD", "VDD"),
-            Connection("damping_n", "pmos", "LN", "VBP", "VDD", "VDD"),
-        )),
+        INPUT_PAIR,
+        LATCH,
         ("reset, low while RST is high or EN is low", (
             Connection("reset_p", "pmos", "LP", "RSTB", "VDD", "VDD"),
             Connection("reset_n", "pmos", "LN", "RSTB", "VDD", "VDD"),
