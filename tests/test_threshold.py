@@ -237,10 +237,18 @@ def test_missing_netlist_is_refused(tmp_path):
         threshold.Runner(tmp_path / "absent.spice", tmp_path / "work")
 
 
-def test_unknown_corner_is_refused(tmp_path, capsys):
-    status = cli.main(["threshold", "--corner", "nokit_hot", "--work", str(tmp_path)])
+@pytest.mark.parametrize("arguments, words", [
+    (["--corner", "nokit_hot"], "unknown corner nokit_hot"),
+    (["--corner", "tt,ss_hot,tt"], "given more than once: tt"),
+    (["--sample", "3", "--sample", "3"], "given more than once: tt_sample_3"),
+    (["--sample", "0"], "numbered from 1"),
+    (["--corner", ","], "no corner given"),
+])
+def test_a_bad_corner_list_is_refused(tmp_path, capsys, arguments, words):
+    status = cli.main(["threshold", *arguments, "--work", str(tmp_path)])
     assert status == 1
-    assert "unknown corner nokit_hot" in capsys.readouterr().err
+    assert words in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
 
 
 # the table

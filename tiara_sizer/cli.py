@@ -91,8 +91,18 @@ def print_thresholds(arguments) -> int:
             raise threshold.ThresholdError(f"unknown corner {', '.join(unknown)}, expected one of {', '.join(known)}")
         if "tt" not in known and arguments.sample:
             raise threshold.ThresholdError("mismatch samples need the corner tt")
+        if any(seed < 1 for seed in arguments.sample):
+            raise threshold.ThresholdError("mismatch samples are numbered from 1")
         corners = [known[name] for name in names]
         corners += [dataclasses.replace(known["tt"], seed=seed) for seed in arguments.sample]
+
+        # a corner given twice would run twice in the same folders at once
+        labels = [corner.label for corner in corners]
+        repeated = sorted({label for label in labels if labels.count(label) > 1})
+        if repeated:
+            raise threshold.ThresholdError(f"given more than once: {', '.join(repeated)}")
+        if not corners:
+            raise threshold.ThresholdError("no corner given")
 
         target = netlist.write(loaded, work / "xschem", shown_path(arguments.design))
         runner = threshold.Runner(target, work)

@@ -51,17 +51,22 @@ class Design:
     devices: dict[str, Device]
 
 
+def read_toml(path: Path, error_type=None) -> dict:
+    """The file's TOML, or error_type naming the file when it is unreadable or garbled."""
+    error_type = error_type or DesignError
+    try:
+        with path.open("rb") as stream:
+            return tomllib.load(stream)
+    except OSError as error:
+        raise error_type(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise error_type(f"{path}: bad TOML: {error}") from None
+
+
 def load(path) -> Design:
     path = Path(path)
     reader = _Reader(path)
-
-    try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: bad TOML: {error}") from None
+    data = read_toml(path)
 
     detector = reader.table(data, "detector")
     cell = reader.cell(detector, "detector.cell")

@@ -9,12 +9,11 @@ bracket between the largest failing and the smallest passing grid point.
 import os
 import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tiara_sizer import burst, measure
+from tiara_sizer import burst, design, measure
 
 LOWEST = 1e-3
 HIGHEST = 240e-3
@@ -138,13 +137,7 @@ def _check_monotonic(outcomes):
 
 def load_corners(path) -> dict:
     path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise ThresholdError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ThresholdError(f"{path}: bad TOML: {error}") from None
+    data = design.read_toml(path, ThresholdError)
 
     corners = {}
     for entry in data.get("corner", []):
