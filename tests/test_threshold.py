@@ -244,8 +244,9 @@ def test_missing_netlist_is_refused(tmp_path):
     (["--sample", "0"], "numbered from 1"),
     (["--corner", ","], "no corner given"),
 ])
-def test_a_bad_corner_list_is_refused(tmp_path, capsys, arguments, words):
-    status = cli.main(["threshold", *arguments, "--work", str(tmp_path)])
+@pytest.mark.parametrize("command", ["threshold", "servo"])
+def test_a_bad_corner_list_is_refused(tmp_path, capsys, arguments, words, command):
+    status = cli.main([command, *arguments, "--work", str(tmp_path)])
     assert status == 1
     assert words in capsys.readouterr().err
     assert not any(tmp_path.iterdir())

@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from tiara_sizer import design, measure, netlist, schematic, threshold
+from tiara_sizer import design, measure, netlist, schematic, servo, threshold
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
 DEFAULT_LIMITS = "signoff/pulse_detector.limits.toml"
@@ -33,18 +33,21 @@ def main(argv=None) -> int:
     measure_command.add_argument("--dir", help="the run folder (default $SIGNOFF_DIR)")
     measure_command.set_defaults(run=lambda arguments: print_figures(arguments.bench, arguments.dir))
 
-    threshold_command = commands.add_parser(
-        "threshold", help="bisect the step and burst thresholds of both signs on the schematic netlist")
-    threshold_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
-    threshold_command.add_argument("--corner", action="append", help="corner name, repeated or with commas "
-                                   "(default every corner of the limits file)")
-    threshold_command.add_argument("--sample", action="append", type=int, default=[],
-                                   help="a mismatch sample at tt with this seed, repeated for more")
-    threshold_command.add_argument("--limits", default=DEFAULT_LIMITS, help=f"corners (default {DEFAULT_LIMITS})")
-    threshold_command.add_argument("--work", default="build/threshold", help="run folders (default build/threshold)")
-    threshold_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
-                                   help="ngspice runs at once (default the cores less one)")
-    threshold_command.set_defaults(run=print_thresholds)
+    for name, about, default_work, run in (
+            ("threshold", "bisect the step and burst thresholds of both signs on the schematic netlist",
+             "build/threshold", print_thresholds),
+            ("servo", "settling and reach of an offset servo on the schematic netlist", "build/servo", print_servo)):
+        corner_command = commands.add_parser(name, help=about)
+        corner_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
+        corner_command.add_argument("--corner", action="append", help="corner name, repeated or with commas "
+                                    "(default every corner of the limits file)")
+        corner_command.add_argument("--sample", action="append", type=int, default=[],
+                                    help="a mismatch sample at tt with this seed, repeated for more")
+        corner_command.add_argument("--limits", default=DEFAULT_LIMITS, help=f"corners (default {DEFAULT_LIMITS})")
+        corner_command.add_argument("--work", default=default_work, help=f"run folders (default {default_work})")
+        corner_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
+                                    help="ngspice runs at once (default the cores less one)")
+        corner_command.set_defaults(run=run)
 
     arguments = parser.parse_args(argv)
 
@@ -78,40 +81,53 @@ def write_netlist(design_path: str, out_dir: str) -> int:
     return 0
 
 
-def print_thresholds(arguments) -> int:
+def select_corners(arguments) -> list:
+    """Corners and mismatch samples that a threshold or servo command was asked for."""
+    known = threshold.load_corners(arguments.limits)
+    names = [name for given in (arguments.corner or []) for name in given.split(",") if name]
+    if not arguments.corner:
+        names = [] if arguments.sample else list(known)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise threshold.ThresholdError(f"unknown corner {', '.join(unknown)}, expected one of {', '.join(known)}")
+    if "tt" not in known and arguments.sample:
+        raise threshold.ThresholdError("mismatch samples need the corner tt")
+    if any(seed < 1 for seed in arguments.sample):
+        raise threshold.ThresholdError("mismatch samples are numbered from 1")
+    corners = [known[name] for name in names]
+    corners += [dataclasses.replace(known["tt"], seed=seed) for seed in arguments.sample]
+
+    # a corner given twice would run twice in the same folders at once
+    labels = [corner.label for corner in corners]
+    repeated = sorted({label for label in labels if labels.count(label) > 1})
+    if repeated:
+        raise threshold.ThresholdError(f"given more than once: {', '.join(repeated)}")
+    if not corners:
+        raise threshold.ThresholdError("no corner given")
+    return corners
+
+
+def run_on_corners(arguments, command, measure_all, table) -> int:
     loaded = design.load(arguments.design)
     work = Path(arguments.work) / Path(arguments.design).stem
     try:
-        known = threshold.load_corners(arguments.limits)
-        names = [name for given in (arguments.corner or []) for name in given.split(",") if name]
-        if not arguments.corner:
-            names = [] if arguments.sample else list(known)
-        unknown = [name for name in names if name not in known]
-        if unknown:
-            raise threshold.ThresholdError(f"unknown corner {', '.join(unknown)}, expected one of {', '.join(known)}")
-        if "tt" not in known and arguments.sample:
-            raise threshold.ThresholdError("mismatch samples need the corner tt")
-        if any(seed < 1 for seed in arguments.sample):
-            raise threshold.ThresholdError("mismatch samples are numbered from 1")
-        corners = [known[name] for name in names]
-        corners += [dataclasses.replace(known["tt"], seed=seed) for seed in arguments.sample]
-
-        # a corner given twice would run twice in the same folders at once
-        labels = [corner.label for corner in corners]
-        repeated = sorted({label for label in labels if labels.count(label) > 1})
-        if repeated:
-            raise threshold.ThresholdError(f"given more than once: {', '.join(repeated)}")
-        if not corners:
-            raise threshold.ThresholdError("no corner given")
-
+        corners = select_corners(arguments)
         target = netlist.write(loaded, work / "xschem", shown_path(arguments.design))
         runner = threshold.Runner(target, work)
-        rows = threshold.measure_all(runner, corners, arguments.jobs)
+        rows = measure_all(runner, corners, arguments.jobs)
     except (OSError, netlist.NetlistError, threshold.ThresholdError) as error:
-        print(f"tiara-sizer threshold: {error}", file=sys.stderr)
+        print(f"tiara-sizer {command}: {error}", file=sys.stderr)
         return 1
-    print(threshold.table(rows))
+    print(table(rows))
     return 0
+
+
+def print_thresholds(arguments) -> int:
+    return run_on_corners(arguments, "threshold", threshold.measure_all, threshold.table)
+
+
+def print_servo(arguments) -> int:
+    return run_on_corners(arguments, "servo", servo.measure_all, servo.table)
 
 
 def write_layout(design_path: str, out_path: str) -> int:

@@ -55,7 +55,7 @@ def _lines(path):
         raise MeasureError(f"{path}: not a text file") from None
 
 
-def read_waveforms(path, expected) -> Waveforms:
+def read_waveforms(path, expected, scale="time") -> Waveforms:
     """Read a table that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
     path = Path(path)
     lines = _lines(path)
@@ -63,7 +63,7 @@ def read_waveforms(path, expected) -> Waveforms:
         raise MeasureError(f"{path}: empty")
 
     names = lines[0].split()
-    wanted = ["time", *expected]
+    wanted = [scale, *expected]
     if names != wanted:
         raise MeasureError(f"{path}: header is {' '.join(names) or 'empty'}, expected {' '.join(wanted)}")
 
@@ -82,7 +82,7 @@ def read_waveforms(path, expected) -> Waveforms:
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         row = int(np.argmax(np.diff(time) <= 0)) + 3
-        raise MeasureError(f"{path}:{row}: time does not increase")
+        raise MeasureError(f"{path}:{row}: {scale} does not increase")
     return Waveforms(path, time, {name: table[:, index + 1] for index, name in enumerate(expected)})
 
 
@@ -169,6 +169,38 @@ def decide(waves, sign, onset, window, supply, release, release_name) -> Decisio
     if np.any(waves[other][kept] <= half):
         return Decision(sign, False, decision_ns, excursion_mv, "the other output fell")
     return Decision(sign, True, decision_ns, excursion_mv, "decided")
+
+
+def settling_time(time, values, start, stop, band, hold):
+    """Time from start until values stay within band of their value at stop.
+
+    None when they leave the band later than hold before stop, because then the
+    final value itself is not yet known to within the band.
+    """
+    if band <= 0 or hold <= 0 or stop - start <= hold:
+        raise MeasureError(f"settling needs a positive band and a hold shorter than the span, "
+                           f"got band {band:g}, hold {hold:g}, span {stop - start:g}")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the settling span ({start * 1e9:.3f} ns to {stop * 1e9:.3f} ns) is not inside the run")
+    inside = np.nonzero((time > start) & (time < stop))[0]
+    if inside.size < MIN_SAMPLES:
+        raise MeasureError(f"only {inside.size} samples between {start * 1e9:.3f} ns and {stop * 1e9:.3f} ns")
+
+    final = _at(time, values, stop)
+    span_time = np.concatenate(([start], time[inside], [stop]))
+    error = np.abs(np.concatenate(([_at(time, values, start)], values[inside], [final])) - final)
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return 0.0
+
+    # last excursion, interpolated to where the error meets the band
+    last = outside[-1]
+    t0, t1 = span_time[last], span_time[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    instant = t0 + (e0 - band) * (t1 - t0) / (e0 - e1)
+    if stop - instant < hold:
+        return None
+    return float(instant - start)
 
 
 def _at(time, values, instant):

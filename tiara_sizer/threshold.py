@@ -247,20 +247,24 @@ class Runner:
         if not self.netlist.is_file():
             raise ThresholdError(f"{self.netlist} not found")
 
-    def probe(self, corner: Corner, kind: str, sign: str, amplitude: float) -> Outcome:
-        folder = self.work / corner.label / f"{kind}_{sign}_{amplitude * 1e6:.0f}uv"
+    def run_deck(self, folder: Path, text: str, name: str = "probe"):
+        """Run one deck in a fresh folder, one ngspice process on one thread."""
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        (folder / "probe.sp").write_text(deck_text(corner, self.netlist, self.models, kind, sign, amplitude))
+        (folder / f"{name}.sp").write_text(text)
         shutil.copy(self.models / ".spiceinit", folder / ".spiceinit")
 
         environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.pdk_root), OMP_NUM_THREADS="1")
-        with (folder / "probe.log").open("w") as log:
-            result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, env=environment,
+        with (folder / f"{name}.log").open("w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
         if result.returncode != 0:
-            raise ThresholdError(f"{folder}: ngspice exited with {result.returncode}, see probe.log")
+            raise ThresholdError(f"{folder}: ngspice exited with {result.returncode}, see {name}.log")
+
+    def probe(self, corner: Corner, kind: str, sign: str, amplitude: float) -> Outcome:
+        folder = self.work / corner.label / f"{kind}_{sign}_{amplitude * 1e6:.0f}uv"
+        self.run_deck(folder, deck_text(corner, self.netlist, self.models, kind, sign, amplitude))
         try:
             return read_outcome(folder, kind, sign, corner.vdd)
         except measure.MeasureError as error:

@@ -99,44 +99,80 @@ FIRST_CUT = Topology(
 # The first study attempt: the same latch with small latch nodes, EN holding it in
 # reset, the damping mirror fed from a replica of a pair finger whose gate sits a
 # triode drop above the pair's, and a skewed inverter straight off each latch node.
+RESET_WITH_ENABLE = ("reset, low while RST is high or EN is low", (
+    Connection("reset_p", "pmos", "LP", "RSTB", "VDD", "VDD"),
+    Connection("reset_n", "pmos", "LN", "RSTB", "VDD", "VDD"),
+    Connection("enable_inverter_up", "pmos", "ENB", "EN", "VDD", "VDD"),
+    Connection("enable_inverter_down", "nmos", "ENB", "EN", "VSS", "VSS"),
+    Connection("reset_nor_up_reset", "pmos", "RSTM", "RST", "VDD", "VDD"),
+    Connection("reset_nor_up_enable", "pmos", "RSTB", "ENB", "RSTM", "VDD"),
+    Connection("reset_nor_down_reset", "nmos", "RSTB", "RST", "VSS", "VSS"),
+    Connection("reset_nor_down_enable", "nmos", "RSTB", "ENB", "VSS", "VSS"),
+))
+
+INVERTER_OUTPUTS = ("output stage", (
+    Connection("output_up_p", "pmos", "XP", "LP", "VDD", "VDD"),
+    Connection("output_down_p", "nmos", "XP", "LP", "VSS", "VSS"),
+    Connection("output_up_n", "pmos", "XN", "LN", "VDD", "VDD"),
+    Connection("output_down_n", "nmos", "XN", "LN", "VSS", "VSS"),
+    Connection("buffer_up_p", "pmos", "OUTP", "XP", "VDD", "VDD"),
+    Connection("buffer_down_p", "nmos", "OUTP", "XP", "VSS", "VSS"),
+    Connection("buffer_up_n", "pmos", "OUTN", "XN", "VDD", "VDD"),
+    Connection("buffer_down_n", "nmos", "OUTN", "XN", "VSS", "VSS"),
+))
+
+
+REPLICA_BIAS = ("bias and replica", (
+    Connection("bias_offset", "nmos", "IBIAS", "VDD", "VBN", "VSS"),
+    Connection("bias_diode", "nmos", "VBN", "VBN", "VSS", "VSS"),
+    Connection("input_bias_p", "nmos", "INP", "VDD", "VBN", "VSS"),
+    Connection("input_bias_n", "nmos", "INN", "VDD", "VBN", "VSS"),
+    Connection("replica", "nmos", "VBP", "IBIAS", "VSS", "VSS"),
+    Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
+))
+
+
 REFERENCE_LATCH = Topology(
     name="reference_latch",
     about="reference latch with small latch nodes, a replica-biased damping mirror and skewed inverters",
+    groups=(INPUT_PAIR, LATCH, RESET_WITH_ENABLE, REPLICA_BIAS, INVERTER_OUTPUTS),
+)
+
+# The second study attempt: the reference latch of attempt 1 with a slow differential
+# loop that trims the input pair's gate bias. A differential pair senses LP and LN, and
+# its two branch currents, one of them folded through an NMOS mirror, push into and
+# pull out of INN, whose charge on the input coupling capacitor holds the trim. The
+# loop runs only while EN, OUTP and OUTN are all high, so a held decision and the off
+# time of a duty cycle do not wind it up. The input bias devices stay on while EN is
+# low, because inputs left floating come up anywhere at power-up, so the trim leaks
+# away through them over about a microsecond.
+OFFSET_SERVO = Topology(
+    name="offset_servo",
+    about="reference latch with a slow differential loop that trims the input pair's gate bias",
     groups=(
         INPUT_PAIR,
         LATCH,
-        ("reset, low while RST is high or EN is low", (
-            Connection("reset_p", "pmos", "LP", "RSTB", "VDD", "VDD"),
-            Connection("reset_n", "pmos", "LN", "RSTB", "VDD", "VDD"),
-            Connection("enable_inverter_up", "pmos", "ENB", "EN", "VDD", "VDD"),
-            Connection("enable_inverter_down", "nmos", "ENB", "EN", "VSS", "VSS"),
-            Connection("reset_nor_up_reset", "pmos", "RSTM", "RST", "VDD", "VDD"),
-            Connection("reset_nor_up_enable", "pmos", "RSTB", "ENB", "RSTM", "VDD"),
-            Connection("reset_nor_down_reset", "nmos", "RSTB", "RST", "VSS", "VSS"),
-            Connection("reset_nor_down_enable", "nmos", "RSTB", "ENB", "VSS", "VSS"),
-        )),
-        ("bias and replica", (
-            Connection("bias_offset", "nmos", "IBIAS", "VDD", "VBN", "VSS"),
-            Connection("bias_diode", "nmos", "VBN", "VBN", "VSS", "VSS"),
-            Connection("input_bias_p", "nmos", "INP", "VDD", "VBN", "VSS"),
-            Connection("input_bias_n", "nmos", "INN", "VDD", "VBN", "VSS"),
-            Connection("replica", "nmos", "VBP", "IBIAS", "VSS", "VSS"),
-            Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
-        )),
-        ("output stage", (
-            Connection("output_up_p", "pmos", "XP", "LP", "VDD", "VDD"),
-            Connection("output_down_p", "nmos", "XP", "LP", "VSS", "VSS"),
-            Connection("output_up_n", "pmos", "XN", "LN", "VDD", "VDD"),
-            Connection("output_down_n", "nmos", "XN", "LN", "VSS", "VSS"),
-            Connection("buffer_up_p", "pmos", "OUTP", "XP", "VDD", "VDD"),
-            Connection("buffer_down_p", "nmos", "OUTP", "XP", "VSS", "VSS"),
-            Connection("buffer_up_n", "pmos", "OUTN", "XN", "VDD", "VDD"),
-            Connection("buffer_down_n", "nmos", "OUTN", "XN", "VSS", "VSS"),
+        RESET_WITH_ENABLE,
+        REPLICA_BIAS,
+        INVERTER_OUTPUTS,
+        ("offset servo, running while EN, OUTP and OUTN are high", (
+            Connection("servo_tail", "nmos", "SQ", "VBN", "VSS", "VSS"),
+            Connection("servo_run_enable", "nmos", "SR", "EN", "SQ", "VSS"),
+            Connection("servo_run_p", "nmos", "SS", "OUTP", "SR", "VSS"),
+            Connection("servo_run_n", "nmos", "ST", "OUTN", "SS", "VSS"),
+            Connection("servo_sense_p", "nmos", "SA", "LP", "ST", "VSS"),
+            Connection("servo_sense_n", "nmos", "SB", "LN", "ST", "VSS"),
+            Connection("servo_load_p", "pmos", "SA", "SA", "VDD", "VDD"),
+            Connection("servo_load_n", "pmos", "SB", "SB", "VDD", "VDD"),
+            Connection("servo_push", "pmos", "INN", "SB", "VDD", "VDD"),
+            Connection("servo_fold", "pmos", "SC", "SA", "VDD", "VDD"),
+            Connection("servo_fold_diode", "nmos", "SC", "SC", "VSS", "VSS"),
+            Connection("servo_pull", "nmos", "INN", "SC", "VSS", "VSS"),
         )),
     ),
 )
 
-TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT, REFERENCE_LATCH)}
+TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT, REFERENCE_LATCH, OFFSET_SERVO)}
 
 
 def get(name: str) -> Topology:

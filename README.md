@@ -40,7 +40,7 @@ Sign-off needs the `signoff` command installed on the machine, which runs the ki
 
 Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst and enable. The burst and enable decks write their waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
 
-The benches run on a study design's schematic with `signoff sim signoff/pulse_detector.toml burst --schematic -D schematic=build/study/NAME/pulse_detector.spice`. `tiara-sizer threshold --design FILE [--corner NAME] [--sample N]` bisects the smallest held step decided within 20 ns and the smallest 1 ns burst decided within 3 ns, for both signs, in ngspice runs of its own under build/threshold.
+The benches run on a study design's schematic with `signoff sim signoff/pulse_detector.toml burst --schematic -D schematic=build/study/NAME/pulse_detector.spice`. `tiara-sizer threshold --design FILE [--corner NAME] [--sample N]` bisects the smallest held step decided within 20 ns and the smallest 1 ns burst decided within 3 ns, for both signs, in ngspice runs of its own under build/threshold. `tiara-sizer servo --design FILE` measures an offset servo in runs under build/servo: how long the latch difference LP - LN takes to settle within 1 mV after EN rises and after a reset that follows a decision, the trim it holds at idle, and how far it can move INN while a DC current into INP pulls the latch off balance.
 
 The tools come with the machine: xschem, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. `make` installs the Python package and pytest with pip.
 
