@@ -89,18 +89,18 @@ Results
 
 Schematic runs on commit 2bdcffd with the attempt's netlist from ``make study``: ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10 -D schematic=build/study/reference_latch/pulse_detector.spice``, and ``tiara-sizer threshold --design designs/study/reference_latch.toml`` at the seven corners and samples 1 to 10. The first cut's columns come from the same two commands on its own netlist. Idle fires count the outputs low when each burst starts (burst bench) and the fires in the 200 ns after EN rises (enable bench).
 
-=========  ====================  ====================  ============  ==========================  ===================  ==========
-Corner     Step threshold        Burst threshold       Decision at   Latch excursion at 30 mV    Idle current         Idle fires
-           (first cut, attempt)  (both)                30 mV (both)  (first cut, attempt)        (first cut, attempt) (both)
-=========  ====================  ====================  ============  ==========================  ===================  ==========
-tt         63.5 mV, 107.3 mV     above 240 mV          none          1.95 mV, 9.59 mV            0.998 uA, 0.987 uA   0
-ss_hot     92.5 mV, 177.0 mV     above 240 mV          none          1.48 mV, 6.57 mV            0.858 uA, 0.846 uA   0
-ss_cold    68.2 mV, 94.0 mV      above 240 mV          none          1.72 mV, 7.52 mV            0.715 uA, 0.705 uA   0
-ff_hot     63.0 mV, 140.2 mV     above 240 mV          none          2.67 mV, 15.8 mV            1.714 uA, 1.771 uA   0
-ff_cold    40.0 mV, 48.0 mV      above 240 mV          none          2.77 mV, 31.5 mV            1.237 uA, 1.228 uA   0
-sf_hot     80.0 mV, 141.1 mV     above 240 mV          none          1.56 mV, 7.03 mV            0.916 uA, 0.909 uA   0
-fs_cold    51.3 mV, 91.8 mV      above 240 mV          none          2.59 mV, 13.1 mV            1.148 uA, 1.137 uA   0
-=========  ====================  ====================  ============  ==========================  ===================  ==========
+=========  ====================  ====================  ============  ==========================  ====================  ==========
+Corner     Step threshold        Burst threshold       Decision at   Latch excursion at 30 mV    Idle current          Idle fires
+           (first cut, attempt)  (both)                30 mV (both)  (first cut, attempt)        (first cut, attempt)  (both)
+=========  ====================  ====================  ============  ==========================  ====================  ==========
+tt         63.5 mV, 107.3 mV     above 240 mV          none          1.95 mV, 9.59 mV            0.998 uA, 0.987 uA    0
+ss_hot     92.5 mV, 177.0 mV     above 240 mV          none          1.48 mV, 6.57 mV            0.858 uA, 0.846 uA    0
+ss_cold    68.2 mV, 94.0 mV      above 240 mV          none          1.72 mV, 7.52 mV            0.715 uA, 0.705 uA    0
+ff_hot     63.0 mV, 140.2 mV     above 240 mV          none          2.67 mV, 15.8 mV            1.714 uA, 1.771 uA    0
+ff_cold    40.0 mV, 48.0 mV      above 240 mV          none          2.77 mV, 31.5 mV            1.237 uA, 1.228 uA    0
+sf_hot     80.0 mV, 141.1 mV     above 240 mV          none          1.56 mV, 7.03 mV            0.916 uA, 0.909 uA    0
+fs_cold    51.3 mV, 91.8 mV      above 240 mV          none          2.59 mV, 13.1 mV            1.148 uA, 1.137 uA    0
+=========  ====================  ====================  ============  ==========================  ====================  ==========
 
 Both signs gave the same step threshold at every corner, and the table gives the worse. At ff_cold attempt 1 decides the negative 30 mV burst after 18.6 ns (its latch difference moves 71.5 mV), which is outside the 3 ns limit. The enable bench finds no decision to clear, so enable_clear stays unmeasured for both designs.
 
@@ -127,3 +127,106 @@ Attempt 1 moves its latch nodes five times as far as the first cut for the same 
 Two things spread the ratio. The replica offset is a triode drop on IBIAS, so it follows the device's resistance over process and temperature (6.7 mV at ff_cold to 16.3 mV at ss_hot) instead of staying fixed, and no offset from MOS devices alone that holds still over temperature was found. The PMOS mirror from a 2 um diode to 0.5 um damping devices also follows process. A mirror of equal lengths narrowed the spread, but the replica it needed raised the idle current to 2.50 uA at the worst corner. The sizings tried were damping widths of 0.15 um to 0.9 um at 0.5 um length, diode lengths of 0.5 um to 2 um, offset device lengths of 4 um to 22 um, link lengths of 1 um to 30 um, and the first cut's trip stage in place of the inverter. None held idle at every corner and decided a burst at more than one corner.
 
 The offset and slewing rows of the budget rule out 30 mV in 3 ns at ss_hot on their own, whatever the damping, so the next attempt cancels offset, and the last one takes the regeneration current from outside the idle pair current.
+
+The idle figures above come from the benches' own windows, 100 ns of settling and 200 ns after EN rises. A longer run shows that ff_cold is not at rest: in the 1.5 us after EN rises in ``tiara-sizer servo`` (below), the latch difference of attempt 1 grows from zero to 1.2 mV by 0.4 us and fires within 1 us, with no input and no mismatch. So at a damping ratio of 1.63 the latch already sits just past regeneration, and the false-fire bench's 2 us window will catch it.
+
+Attempt 2: the latch with an offset servo
+-----------------------------------------
+
+designs/study/offset_servo.toml on the topology offset_servo keeps attempt 1 device for device and adds a slow differential loop that trims the input pair's gate bias:
+
+- A differential pair (0.3 um / 2 um) senses LP and LN. Its tail (0.6 um / 2 um) mirrors the pair's bias diode, about 40 nA at tt, through three series switches on EN, OUTP and OUTN, so the loop stops while EN is low or an output is low, and neither the off time nor a held decision winds it up.
+- Its two branch currents run into PMOS diodes (2 um / 0.5 um). One is mirrored into INN and the other is folded through an NMOS mirror (0.3 um / 2 um) out of INN, so INN receives their difference. The charge on the input coupling capacitor holds the trim, and INN's bias device bleeds it towards VBN.
+- The latch nodes idle only 30 mV to 50 mV below VDD, so the sense pair is long and narrow and its loads are short and wide. That leaves the sense devices 75 mV to 130 mV of drain to source. With a 1 um / 1 um sense pair and 0.3 um / 2 um loads they had none, and the loop did nothing.
+- The input bias devices stay on while EN is low. With their gates on EN, so that the inputs would float and keep the trim through the off time, the operating point with EN low left INP and INN wherever leakage put them (0.71 V and 0.02 V at tt), and the first EN rise fired the latch at tt. Weak keepers (gates on VBN) left ss_cold, ff_cold and fs_cold firing. The trim therefore leaks away through INN's bias device (72 kOhm to 217 kOhm) with a time constant of 0.07 us to 0.22 us once EN falls, so it survives only a short off time.
+
+Hand budget
+~~~~~~~~~~~
+
+The loop runs from INN through the pair and the latch to LP - LN and back through the sense pair into INN. We measured its three gains one at a time with DC sweeps at the idle point (plain ngspice decks of this netlist, not kept): the latch gain A from a source in series with one input's bias device to LP - LN, the servo's transconductance G from LP - LN to the current into INN with the servo alone, and INN's bias resistance R_n. C_in is the 1 pF input coupling capacitor.
+
+=============================================  ==========================================  =============================
+Quantity                                       Computed as                                 At ss_hot (tt)
+=============================================  ==========================================  =============================
+latch gain from the pair's gate to LP - LN     DC sweep, A                                 0.51 (1.0)
+servo transconductance                         DC sweep of the servo alone, G              0.43 uS (0.68 uS)
+INN's bias resistance                          DC sweep, R_n                               217 kOhm (119 kOhm)
+loop gain at DC                                G R_n A                                     0.048 (0.081)
+latch difference left after the loop           1 / (1 + G R_n A)                           96% (93%)
+loop time constant                             R_n C_in / (1 + G R_n A)                    0.21 us (0.11 us)
+G for an integrating loop of 30 ns             C_in / (30 ns x A)                          65 uS (33 uS)
+servo tail for that G in weak inversion        2 n U_T G, n about 1.3                      5.8 uA (2.2 uA)
+servo noise at the burst frequency             sqrt(2q x 30 nA) into 1 kOhm at INN         0.1 nV/sqrt(Hz)
+pair noise at its input, for comparison        sqrt(2q x 0.32 uA) / 6.5 uS                 49 nV/sqrt(Hz)
+loop bandwidth against the 1.5 GHz burst       1 / (2 pi x 0.21 us)                        0.76 MHz
+net current that slews the node                as attempt 1                                0.64 uA against 2.4 uA needed
+=============================================  ==========================================  =============================
+
+The latch gain is small because the damping PMOS sit in triode at idle. The pair's current only moves each node within its 30 mV to 50 mV of headroom below VDD, so a trim of the gate bias acts on LP - LN about one for one (0.5 at ss_hot), and the loop has to supply all the gain itself. The servo's noise and its bandwidth cost nothing, since the sense gates draw no current from the latch nodes and the loop is three decades below the burst. Its gates do load the nodes: an AC current into LP at the idle point gives 4.8 fF to 5.5 fF at tt, ss_hot and ff_hot (2 GHz to 6 GHz), against 3.3 fF to 3.9 fF for attempt 1.
+
+The pair also has too little authority over the latch for some samples. A DC sweep of an ideal trim from -120 mV to +120 mV on attempt 1's netlist (plain ngspice, not kept) moves LP - LN at ss_hot between +16 mV, where the raised node meets VDD, and a tipped latch in the other sense. In samples 4 and 7 at tt no trim in that range brings LP - LN to zero. It stays between 31 mV and a tipped latch in sample 4 and between 10.5 mV and 65.5 mV in sample 7, so part of the latch's own offset (the 0.06 um2 cross-coupled NMOS and the damping PMOS) lies beyond any servo on the gate bias.
+
+So attempt 2 is out of reach on the same counts as attempt 1, and the servo does not help on the count that it was meant for. At ss_hot it has a twentieth of the loop gain that would halve the offset, an integrating loop of 30 ns would take about 6 uA, and even a perfect cancellation would leave the nominal corners, where attempt 1 decides no 240 mV burst in 3 ns.
+
+Settling and reach
+~~~~~~~~~~~~~~~~~~
+
+``tiara-sizer servo --design FILE`` measures what the loop costs, in three runs per corner with the bench conditions. The first holds EN low for 100 ns and then raises it. The second applies a held step of 240 mV for 15 ns and of -240 mV for another 15 ns, so that the input coupling is left with no charge, then resets the latch. Each reads the settling time of LP - LN, from the EN rise or the end of the reset, until it stays within 1 mV of its value at the end of a 1.5 us window, and a waveform that leaves that band within 0.3 us of the end is not settled. The first run also gives the idle trim (INP - INN at its end) and the fires after EN rises. The third run is a DC sweep of a current of up to 100 nA into INP, which pulls the latch off balance. The largest drop that the servo holds across INN's bias device, in each sense, is its reach, which ends where the servo saturates or the latch tips. The settling limits are the benches' 100 ns of settling after EN rises and the 10 ns re-arm limit after a reset. tests/test_servo.py drives the settling measurement with relaxations of known time constant just inside and just past both limits, and runs the EN deck and the reach sweep through ngspice on a stand-in of known time constant and transconductance.
+
+On attempt 1 the same command shows the latch's own settling with no loop, and a reach of 0.13 mV or less (1.2 mV at ff_hot), which is the measurement's floor.
+
+Results
+~~~~~~~
+
+Schematic runs on commit 24cfba8 with the attempt's netlist from ``make study``: ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10 -D schematic=build/study/offset_servo/pulse_detector.spice``, ``tiara-sizer threshold --design designs/study/offset_servo.toml`` and ``tiara-sizer servo`` on both attempts, each at the seven corners and samples 1 to 10. Attempt 1's columns are from the table above. Idle fires are counted as for attempt 1.
+
+=========  ====================  ============  ============  ==========================  ===================  ==========
+Corner     Step threshold        Burst         Decision at   Latch excursion at 30 mV    Idle current         Idle fires
+           (attempt 1, 2)        threshold     30 mV         (attempt 1, 2)              (attempt 1, 2)       (1, 2)
+=========  ====================  ============  ============  ==========================  ===================  ==========
+tt         107.3 mV, 110.5 mV    above 240 mV  none          9.59 mV, 6.07 mV            0.987 uA, 1.104 uA   0, 0
+ss_hot     177.0 mV, 180.5 mV    above 240 mV  none          6.57 mV, 4.35 mV            0.846 uA, 0.940 uA   0, 0
+ss_cold    94.0 mV, 97.0 mV      above 240 mV  none          7.52 mV, 4.93 mV            0.705 uA, 0.772 uA   0, 0
+ff_hot     140.2 mV, 143.3 mV    above 240 mV  none          15.8 mV, 9.48 mV            1.771 uA, 2.011 uA   0, 0
+ff_cold    48.0 mV, fires        above 240 mV  none          31.5 mV, 12.1 mV            1.228 uA, 1.397 uA   0, 2
+sf_hot     141.1 mV, 144.6 mV    above 240 mV  none          7.03 mV, 4.65 mV            0.909 uA, 1.016 uA   0, 0
+fs_cold    91.8 mV, 95.0 mV      above 240 mV  none          13.1 mV, 7.18 mV            1.137 uA, 1.280 uA   0, 0
+=========  ====================  ============  ============  ==========================  ===================  ==========
+
+At ff_cold attempt 2 fires within 0.2 us of EN rising, inside the enable bench's window, and an output is already low at one of the burst bench's onsets, so the threshold command prints "fires at idle" there. At ff_hot it draws 2.011 uA, over the 2 uA limit.
+
+In the ten mismatch samples at tt:
+
+==========================  =====================  =====================
+Figure                      Attempt 1              Attempt 2
+==========================  =====================  =====================
+step threshold, worse sign  94.8 mV to 130.2 mV    99.5 mV to 131.5 mV
+burst threshold             above 240 mV           above 240 mV
+samples that fire at idle   0                      0
+decisions at 30 mV          none                   none
+idle current                0.92 uA to 1.09 uA     0.90 uA to 1.37 uA
+latch LP - LN at idle       -24.7 mV to 49.6 mV    -24.0 mV to 46.7 mV
+==========================  =====================  =====================
+
+What the loop costs, from ``tiara-sizer servo``:
+
+=================================================  =====================  =====================
+Figure                                             Attempt 1              Attempt 2
+=================================================  =====================  =====================
+settling after EN rises, corners except ff_cold    0 ns                   0 ns to 125.6 ns
+settling after EN rises, samples                   10.3 ns to 28.0 ns     10.5 ns to 249.5 ns
+settling after a reset, corners except ff_cold     1.9 ns to 179.4 ns     0 ns to 156.7 ns
+settling after a reset, samples                    81.4 ns to 167.8 ns    20.0 ns to 119.9 ns
+ff_cold after EN rises                             fires within 1 us      fires within 0.2 us
+idle trim, worst sample                            none                   2.55 mV (sample 2)
+that trim against the reach in its sense           none                   82% of 3.09 mV
+=================================================  =====================  =====================
+
+The settling limit after EN rises is met at six corners by attempt 1 and at five by attempt 2 (fs_cold takes 125.6 ns), and in all ten and six of the ten samples. The 10 ns after a reset is met only at ss_hot and sf_hot by attempt 1 and at ss_hot, ff_hot and sf_hot by attempt 2. Attempt 1 has no loop, so its reset figures show that the latch and the input network set the time after a reset, not the servo.
+
+What it shows
+~~~~~~~~~~~~~
+
+Cancelling offset does not open the window between deaf and unstable for this latch. The servo trims at most 2.55 mV and leaves the largest idle latch difference at 46.7 mV against 49.6 mV, because its loop gain is 0.05 to 0.08 and its reach is a few millivolts. Raising the loop gain does not help either. We ran ``tiara-sizer servo`` on a variant whose INN bias device is made weak (0.15 um / 1 um with its gate on VBN, so that the loop integrates, in a netlist edited by hand and not kept). Its idle trims grew to 3.6 mV to 74 mV, and at the nominal corners, with no mismatch at all, it left LP - LN at -3.4 mV to -13.4 mV, because the servo's own systematic offset (its folded branch against its direct one) now sets the latch difference. In the samples LP - LN stayed within -28 mV to +19 mV, better than 47 mV, but settling after EN rises took up to 1.17 us, or longer than the 1.5 us window in four runs, ff_cold still fired, and in 8 of the 17 step runs the decision no longer held until the reset.
+
+The window is set by the damping ratio's spread over the corners, not by mismatch. Without any mismatch, attempt 1 already sits past regeneration at ff_cold and far from it at the other corners (a latch gain of 0.5 to 1.5), so there is no corner where removing offset would let the latch sit closer. What the servo adds is 0.07 uA to 0.24 uA of idle current, 1.5 fF on each latch node, which cuts the latch excursion at 30 mV by a third or more, and a fire at ff_cold inside the enable bench's window. The next attempt separates the trigger from the polarity decision and takes the regeneration current from outside the idle pair current.
