@@ -57,20 +57,6 @@ class Row:
     reach: Reach
 
 
-def _source(lines):
-    return [
-        *lines,
-        "Rsp sp ap 1k",
-        "Rsn sn an 1k",
-        "Cp ap inp 1p",
-        "Cn an inn 1p",
-        "",
-        "Xdut inp inn outp outn rst en ibias vdd 0 pulse_detector",
-        "Cloadp outp 0 5f",
-        "Cloadn outn 0 5f",
-    ]
-
-
 def _transient(stop, table):
     return [
         ".control",
@@ -96,7 +82,9 @@ def enable_deck(corner: Corner, netlist: Path, models: Path) -> str:
         f"Ven en 0 pulse(0 {{vdd}} {SETTLE:g} {EDGE:g} {EDGE:g} 1 2)",
         f"Vrst rst 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PULSE:g} 1)",
         "",
-        *_source(["Vsp sp 0 0", "Vsn sn 0 0"]),
+        "Vsp sp 0 0",
+        "Vsn sn 0 0",
+        *threshold.BENCH,
         "",
         *_transient(stop, "enable.txt"),
     ]
@@ -124,7 +112,9 @@ def reset_deck(corner: Corner, netlist: Path, models: Path) -> str:
         f"Vunit unit 0 pwl(0 0 {ONSET:g} 0 {ONSET + EDGE:g} 1 {middle:g} 1 {middle + 2 * EDGE:g} -1 "
         f"{second:g} -1 {second + EDGE:g} 0)",
         "",
-        *_source([f"Bsp sp 0 V = {STEP / 2:g} * v(unit)", "Esn sn 0 sp 0 -1"]),
+        f"Bsp sp 0 V = {STEP / 2:g} * v(unit)",
+        "Esn sn 0 sp 0 -1",
+        *threshold.BENCH,
         "",
         *_transient(stop, "reset.txt"),
     ]
@@ -143,7 +133,9 @@ def range_deck(corner: Corner, netlist: Path, models: Path) -> str:
         "Vrst rst 0 0",
         "Itest 0 inp 0",
         "",
-        *_source(["Vsp sp 0 0", "Vsn sn 0 0"]),
+        "Vsp sp 0 0",
+        "Vsn sn 0 0",
+        *threshold.BENCH,
         "",
         ".control",
         "set num_threads=1",

@@ -36,6 +36,18 @@ ONSET = SETTLE + PULSE + 2 * EDGE
 
 VECTORS = ("v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)")
 
+# source resistors and coupling from sp and sn, the detector and its output loads
+BENCH = (
+    "Rsp sp ap 1k",
+    "Rsn sn an 1k",
+    "Cp ap inp 1p",
+    "Cn an inn 1p",
+    "",
+    "Xdut inp inn outp outn rst en ibias vdd 0 pulse_detector",
+    "Cloadp outp 0 5f",
+    "Cloadn outn 0 5f",
+)
+
 PASSED = "decided"
 IDLE_FIRE = "an output was already low at onset"
 
@@ -196,14 +208,7 @@ def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str,
         *unit,
         f"Bsp sp 0 V = {signed / 2:.6g} * v(unit)",
         "Esn sn 0 sp 0 -1",
-        "Rsp sp ap 1k",
-        "Rsn sn an 1k",
-        "Cp ap inp 1p",
-        "Cn an inn 1p",
-        "",
-        "Xdut inp inn outp outn rst en ibias vdd 0 pulse_detector",
-        "Cloadp outp 0 5f",
-        "Cloadn outn 0 5f",
+        *BENCH,
         "",
         ".control",
         "set num_threads=1",
