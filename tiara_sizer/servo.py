@@ -1,10 +1,4 @@
-"""Settling and reach of an offset servo that trims the input pair's gate bias.
-
-Three runs per corner: EN rising after 100 ns low, a reset that follows a step
-decision, and a DC sweep of a current into INP that the servo must follow on INN.
-Settling is read on the latch difference LP - LN, the loop's own error. The reach
-needs the pair's bias node VBN, so this runs on the offset servo's topology only.
-"""
+"""Settling, idle trim and reach of an offset servo on the input pair's gate bias."""
 
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -122,6 +116,7 @@ def reset_deck(corner: Corner, netlist: Path, models: Path) -> str:
 
 
 def range_deck(corner: Corner, netlist: Path, models: Path) -> str:
+    # the reach is read across INN's bias device, so the topology must bias INN from VBN
     lines = [
         f"* servo reach, a DC current into INP that INN must follow, at {corner.label}",
         *threshold.header(corner, models),
