@@ -67,12 +67,7 @@ def _transient(stop, table):
 def enable_deck(corner: Corner, netlist: Path, models: Path) -> str:
     stop = SETTLE + EDGE + WINDOW
     lines = [
-        f"* servo settling after EN rises at {corner.label}",
-        *threshold.header(corner, models),
-        f".include {netlist}",
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd ibias {iref}",
+        *threshold.preamble(f"servo settling after EN rises at {corner.label}", corner, netlist, models),
         f"Ven en 0 pulse(0 {{vdd}} {SETTLE:g} {EDGE:g} {EDGE:g} 1 2)",
         f"Vrst rst 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PULSE:g} 1)",
         "",
@@ -86,8 +81,7 @@ def enable_deck(corner: Corner, netlist: Path, models: Path) -> str:
 
 
 def reset_deck(corner: Corner, netlist: Path, models: Path) -> str:
-    # the step's second half drives the held latch further the same way, since the source
-    # link then steers the pair current into the falling node
+    # the step's second half comes while the decision is held, and decided tells whether it held
     middle = ONSET + STEP_HALF
     second = middle + STEP_HALF
     release = second + PULSE + 2 * EDGE
@@ -95,12 +89,8 @@ def reset_deck(corner: Corner, netlist: Path, models: Path) -> str:
     reset = (f"0 0 {EDGE:g} {{vdd}} {PULSE + EDGE:g} {{vdd}} {PULSE + 2 * EDGE:g} 0 "
              f"{second:g} 0 {second + EDGE:g} {{vdd}} {second + PULSE + EDGE:g} {{vdd}} {release:g} 0")
     lines = [
-        f"* servo settling after a reset that follows a decision at {corner.label}",
-        *threshold.header(corner, models),
-        f".include {netlist}",
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd ibias {iref}",
+        *threshold.preamble(f"servo settling after a reset that follows a decision at {corner.label}",
+                            corner, netlist, models),
         "Ven en 0 {vdd}",
         f"Vrst rst 0 pwl({reset})",
         f"Vunit unit 0 pwl(0 0 {ONSET:g} 0 {ONSET + EDGE:g} 1 {middle:g} 1 {middle + 2 * EDGE:g} -1 "
@@ -118,12 +108,8 @@ def reset_deck(corner: Corner, netlist: Path, models: Path) -> str:
 def range_deck(corner: Corner, netlist: Path, models: Path) -> str:
     # the reach is read across INN's bias device, so the topology must bias INN from VBN
     lines = [
-        f"* servo reach, a DC current into INP that INN must follow, at {corner.label}",
-        *threshold.header(corner, models),
-        f".include {netlist}",
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd ibias {iref}",
+        *threshold.preamble(f"servo reach, a DC current into INP that INN must follow, at {corner.label}",
+                            corner, netlist, models),
         "Ven en 0 {vdd}",
         "Vrst rst 0 0",
         "Itest 0 inp 0",

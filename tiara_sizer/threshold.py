@@ -177,6 +177,12 @@ def header(corner: Corner, models: Path) -> list[str]:
 
 # decks
 
+def preamble(title, corner: Corner, netlist: Path, models: Path) -> list[str]:
+    """Title, models, the detector's netlist and its supply and reference current."""
+    return [f"* {title}", *header(corner, models), f".include {netlist}", "",
+            "Vdd vdd 0 {vdd}", "Iref vdd ibias {iref}"]
+
+
 def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str, amplitude: float) -> str:
     if kind not in KINDS or sign not in SIGNS:
         raise ThresholdError(f"unknown stimulus {kind} {sign}")
@@ -196,12 +202,8 @@ def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str,
         unit = [f"Vunit unit 0 pwl(0 0 {ONSET:g} 0 {ONSET + EDGE:g} 1)"]
 
     lines = [
-        f"* {kind} threshold probe, {sign} sign, {amplitude * 1e3:g} mV at {corner.label}",
-        *header(corner, models),
-        f".include {netlist}",
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd ibias {iref}",
+        *preamble(f"{kind} threshold probe, {sign} sign, {amplitude * 1e3:g} mV at {corner.label}",
+                  corner, netlist, models),
         "Ven en 0 {vdd}",
         f"Vrst rst 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PULSE:g} 1)",
         "",

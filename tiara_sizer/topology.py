@@ -96,9 +96,7 @@ FIRST_CUT = Topology(
     ),
 )
 
-# The first study attempt: the same latch with small latch nodes, EN holding it in
-# reset, the damping mirror fed from a replica of a pair finger whose gate sits a
-# triode drop above the pair's, and a skewed inverter straight off each latch node.
+# groups of the study attempts
 RESET_WITH_ENABLE = ("reset, low while RST is high or EN is low", (
     Connection("reset_p", "pmos", "LP", "RSTB", "VDD", "VDD"),
     Connection("reset_n", "pmos", "LN", "RSTB", "VDD", "VDD"),
@@ -131,7 +129,9 @@ REPLICA_BIAS = ("bias and replica", (
     Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
 ))
 
-
+# The first study attempt: the same latch with small latch nodes, EN holding it in
+# reset, the damping mirror fed from a replica of a pair finger whose gate sits a
+# triode drop above the pair's, and a skewed inverter straight off each latch node.
 REFERENCE_LATCH = Topology(
     name="reference_latch",
     about="reference latch with small latch nodes, a replica-biased damping mirror and skewed inverters",
@@ -145,7 +145,7 @@ REFERENCE_LATCH = Topology(
 # loop runs only while EN, OUTP and OUTN are all high, so a held decision and the off
 # time of a duty cycle do not wind it up. The input bias devices stay on while EN is
 # low, because inputs left floating come up anywhere at power-up, so the trim leaks
-# away through them over about a microsecond.
+# away through them within a fraction of a microsecond.
 OFFSET_SERVO = Topology(
     name="offset_servo",
     about="reference latch with a slow differential loop that trims the input pair's gate bias",
