@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -238,10 +237,6 @@ def stand_in(tmp_path, corner, tau):
     return threshold.Runner(netlist, tmp_path / "work", PDK_ROOT)
 
 
-NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
-
-@NGSPICE
 @pytest.mark.parametrize("factor, met", [(0.97, True), (1.03, False)])
 def test_enable_deck_on_a_stand_in_matches_its_time_constant(tmp_path, factor, met):
     corner = threshold.load_corners(LIMITS)["tt"]
@@ -257,7 +252,6 @@ def test_enable_deck_on_a_stand_in_matches_its_time_constant(tmp_path, factor, m
     assert figures["trim_mv"] == pytest.approx(2.0 * 0.9, rel=1e-3)
 
 
-@NGSPICE
 def test_range_deck_on_a_stand_in_matches_a_hand_calculation(tmp_path):
     corner = threshold.load_corners(LIMITS)["tt"]
     runner = stand_in(tmp_path, corner, 10e-9)

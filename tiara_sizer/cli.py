@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from tiara_sizer import design, measure, netlist, schematic, servo, threshold
+from tiara_sizer import channel, design, measure, netlist, schematic, servo, threshold, trigger
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
 DEFAULT_LIMITS = "signoff/pulse_detector.limits.toml"
@@ -36,7 +36,9 @@ def main(argv=None) -> int:
     for name, about, default_work, run in (
             ("threshold", "bisect the step and burst thresholds of both signs on the schematic netlist",
              "build/threshold", print_thresholds),
-            ("servo", "settling and reach of an offset servo on the schematic netlist", "build/servo", print_servo)):
+            ("servo", "settling and reach of an offset servo on the schematic netlist", "build/servo", print_servo),
+            ("trigger", "split a triggered latch's decision time into latch fall, trigger and output stage",
+             "build/trigger", print_trigger)):
         corner_command = commands.add_parser(name, help=about)
         corner_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
         corner_command.add_argument("--corner", action="append", help="corner name, repeated or with commas "
@@ -47,7 +49,21 @@ def main(argv=None) -> int:
         corner_command.add_argument("--work", default=default_work, help=f"run folders (default {default_work})")
         corner_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
                                     help="ngspice runs at once (default the cores less one)")
+        if name == "trigger":
+            corner_command.add_argument("--amplitude", type=float, required=True,
+                                        help="burst amplitude between INP and INN at the source, in mV")
         corner_command.set_defaults(run=run)
+
+    channel_command = commands.add_parser("channel", help="hold the signal path to the channel-length rule, "
+                                          "quasi-static against non-quasi-static Re(Y21) at 1.5 GHz")
+    channel_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
+    channel_command.add_argument("--corner", default=channel.DEFAULT_CORNER,
+                                 help=f"corner name (default {channel.DEFAULT_CORNER})")
+    channel_command.add_argument("--limits", default=DEFAULT_LIMITS, help=f"corners (default {DEFAULT_LIMITS})")
+    channel_command.add_argument("--work", default="build/channel", help="run folders (default build/channel)")
+    channel_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
+                                 help="ngspice runs at once (default the cores less one)")
+    channel_command.set_defaults(run=print_channel)
 
     arguments = parser.parse_args(argv)
 
@@ -128,6 +144,44 @@ def print_thresholds(arguments) -> int:
 
 def print_servo(arguments) -> int:
     return run_on_corners(arguments, "servo", servo.measure_all, servo.table)
+
+
+def print_channel(arguments) -> int:
+    loaded = design.load(arguments.design)
+    work = Path(arguments.work) / Path(arguments.design).stem
+    try:
+        known = threshold.load_corners(arguments.limits)
+        if arguments.corner not in known:
+            raise threshold.ThresholdError(f"unknown corner {arguments.corner}, expected one of {', '.join(known)}")
+        corner = known[arguments.corner]
+        rows = channel.check(loaded, corner, work, arguments.jobs, source=shown_path(arguments.design))
+    except (OSError, netlist.NetlistError, threshold.ThresholdError, channel.ChannelError) as error:
+        print(f"tiara-sizer channel: {error}", file=sys.stderr)
+        return 1
+    print(channel.table(rows))
+    print(channel.summary(rows, corner))
+    return 0 if all(row.passed for row in rows) else 1
+
+
+def print_trigger(arguments) -> int:
+    loaded = design.load(arguments.design)
+    nodes = loaded.topology.trigger_nodes
+    if not nodes:
+        print(f"tiara-sizer trigger: the topology {loaded.topology.name} names no trigger nodes", file=sys.stderr)
+        return 1
+    if not arguments.amplitude > 0:
+        print(f"tiara-sizer trigger: the amplitude must be positive, got {arguments.amplitude:g} mV", file=sys.stderr)
+        return 1
+    amplitude = arguments.amplitude * 1e-3
+
+    def measure_all(runner, corners, jobs):
+        return trigger.measure_all(runner, nodes, corners, amplitude, jobs)
+
+    try:
+        return run_on_corners(arguments, "trigger", measure_all, trigger.table)
+    except trigger.TriggerError as error:
+        print(f"tiara-sizer trigger: {error}", file=sys.stderr)
+        return 1
 
 
 def write_layout(design_path: str, out_path: str) -> int:

@@ -305,3 +305,11 @@ def format_figure(name, value) -> str:
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     return f"{name} = {value:.6g}"
+
+
+def text_table(columns, lines) -> str:
+    """Columns padded to their widest cell, one line a row."""
+    widths = [max(len(column), *(len(line[index]) for line in lines)) for index, column in enumerate(columns)]
+    text = ["  ".join(column.ljust(width) for column, width in zip(columns, widths)).rstrip()]
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join(text)

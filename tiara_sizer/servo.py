@@ -271,9 +271,7 @@ def table(rows) -> str:
             f"{row.reach.up_mv:.2f} mV",
             f"{row.reach.down_mv:.2f} mV",
         ])
-    widths = [max(len(column), *(len(line[index]) for line in lines)) for index, column in enumerate(columns)]
-    text = ["  ".join(column.ljust(width) for column, width in zip(columns, widths)).rstrip()]
-    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    text = [measure.text_table(columns, lines)]
 
     samples = [row for row in rows if row.corner.seed is not None]
     if samples:

@@ -183,7 +183,8 @@ def preamble(title, corner: Corner, netlist: Path, models: Path) -> list[str]:
             "Vdd vdd 0 {vdd}", "Iref vdd ibias {iref}"]
 
 
-def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str, amplitude: float) -> str:
+def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str, amplitude: float,
+              vectors=VECTORS) -> str:
     if kind not in KINDS or sign not in SIGNS:
         raise ThresholdError(f"unknown stimulus {kind} {sign}")
     signed = amplitude if sign == "pos" else -amplitude
@@ -217,7 +218,7 @@ def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str,
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 100p {stop:g}",
-        f"wrdata probe.txt {' '.join(VECTORS)}",
+        f"wrdata probe.txt {' '.join(vectors)}",
         ".endc",
         ".end",
     ]
@@ -255,19 +256,7 @@ class Runner:
             raise ThresholdError(f"{self.netlist} not found")
 
     def run_deck(self, folder: Path, text: str, name: str = "probe"):
-        """Run one deck in a fresh folder, one ngspice process on one thread."""
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        (folder / f"{name}.sp").write_text(text)
-        shutil.copy(self.models / ".spiceinit", folder / ".spiceinit")
-
-        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.pdk_root), OMP_NUM_THREADS="1")
-        with (folder / f"{name}.log").open("w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise ThresholdError(f"{folder}: ngspice exited with {result.returncode}, see {name}.log")
+        run_deck(folder, text, name, self.pdk_root)
 
     def probe(self, corner: Corner, kind: str, sign: str, amplitude: float) -> Outcome:
         folder = self.work / corner.label / f"{kind}_{sign}_{amplitude * 1e6:.0f}uv"
@@ -276,6 +265,23 @@ class Runner:
             return read_outcome(folder, kind, sign, corner.vdd)
         except measure.MeasureError as error:
             raise ThresholdError(f"{folder}: {error}") from None
+
+
+def run_deck(folder: Path, text: str, name: str, pdk_root: Path):
+    """Run one deck in a fresh folder, one ngspice process on one thread."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / f"{name}.sp").write_text(text)
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
+    with (folder / f"{name}.log").open("w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ThresholdError(f"{folder}: ngspice exited with {result.returncode}, see {name}.log")
 
 
 @dataclass(frozen=True)
@@ -315,10 +321,7 @@ def table(rows) -> str:
             cells += [row.thresholds[(kind, "pos")].text(), row.thresholds[(kind, "neg")].text(),
                       row.worst(kind).text()]
         lines.append(cells)
-    widths = [max(len(column), *(len(line[index]) for line in lines)) for index, column in enumerate(columns)]
-    text = ["  ".join(column.ljust(width) for column, width in zip(columns, widths)).rstrip()]
-    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join(text)
+    return measure.text_table(columns, lines)
 
 
 def default_jobs() -> int:

@@ -37,6 +37,10 @@ class Topology:
     about: str
     # (title, connections) in schematic column order
     groups: tuple
+    # devices that the burst drives before the decision, held to the channel-length rule
+    signal_path: tuple = ()
+    # nets that rise when a trigger fires, positive side first
+    trigger_nodes: tuple = ()
 
     @property
     def devices(self) -> tuple:
@@ -64,9 +68,13 @@ LATCH = ("latch", (
     Connection("damping_n", "pmos", "LN", "VBP", "VDD", "VDD"),
 ))
 
+# the pair and the devices that steer its current into the falling latch node
+PAIR_AND_STEERING = ("input_p", "input_n", "cross_n_p", "cross_n_n")
+
 FIRST_CUT = Topology(
     name="first_cut",
     about="reference latch with a biased PMOS trip stage on each latch node",
+    signal_path=PAIR_AND_STEERING,
     groups=(
         INPUT_PAIR,
         LATCH,
@@ -135,6 +143,7 @@ REPLICA_BIAS = ("bias and replica", (
 REFERENCE_LATCH = Topology(
     name="reference_latch",
     about="reference latch with small latch nodes, a replica-biased damping mirror and skewed inverters",
+    signal_path=PAIR_AND_STEERING,
     groups=(INPUT_PAIR, LATCH, RESET_WITH_ENABLE, REPLICA_BIAS, INVERTER_OUTPUTS),
 )
 
@@ -149,6 +158,7 @@ REFERENCE_LATCH = Topology(
 OFFSET_SERVO = Topology(
     name="offset_servo",
     about="reference latch with a slow differential loop that trims the input pair's gate bias",
+    signal_path=PAIR_AND_STEERING,
     groups=(
         INPUT_PAIR,
         LATCH,
@@ -172,7 +182,66 @@ OFFSET_SERVO = Topology(
     ),
 )
 
-TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT, REFERENCE_LATCH, OFFSET_SERVO)}
+# The third study attempt: a damped latch whose falling node switches on a trigger,
+# and the trigger's current pulls that node the rest of the way down. The latch keeps
+# the reference latch's steering (pair, source link, cross-coupled NMOS) but not its
+# cross-coupled PMOS. Its damping is mirrored from a replica of one pair finger at the
+# pair's gate bias through fingers as wide as the diode's, so the damping ratio is a
+# finger count at every corner. Each trigger PMOS is off at idle with its gate on a
+# latch node. Its drain node holds the decision: a mirrored sink keeps it low at idle,
+# the other side's trigger node pulls it low once that side has decided, and its
+# booster keeps the latch node down until RST rises or EN falls. The trigger and
+# booster carry no current at idle, so they stay out of the signal path that the
+# channel rule holds.
+TRIGGERED_LATCH = Topology(
+    name="triggered_latch",
+    about="damped latch whose falling node switches on a trigger that pulls it down and holds the decision",
+    signal_path=PAIR_AND_STEERING,
+    trigger_nodes=("TP", "TN"),
+    groups=(
+        INPUT_PAIR,
+        ("latch, damped, NMOS steering only", (
+            Connection("cross_n_p", "nmos", "LP", "LN", "DP", "VSS"),
+            Connection("cross_n_n", "nmos", "LN", "LP", "DN", "VSS"),
+            Connection("damping_p", "pmos", "LP", "VBP", "VDD", "VDD"),
+            Connection("damping_n", "pmos", "LN", "VBP", "VDD", "VDD"),
+        )),
+        ("trigger and booster", (
+            Connection("trigger_p", "pmos", "TP", "LP", "VDD", "VDD"),
+            Connection("trigger_n", "pmos", "TN", "LN", "VDD", "VDD"),
+            Connection("trigger_sink_p", "nmos", "TP", "IBIAS", "BE", "VSS"),
+            Connection("trigger_sink_n", "nmos", "TN", "IBIAS", "BE", "VSS"),
+            Connection("inhibit_p", "nmos", "TP", "TN", "VSS", "VSS"),
+            Connection("inhibit_n", "nmos", "TN", "TP", "VSS", "VSS"),
+            Connection("boost_p", "nmos", "LP", "TP", "FS", "VSS"),
+            Connection("boost_n", "nmos", "LN", "TN", "FS", "VSS"),
+            Connection("boost_switch", "nmos", "FS", "RSTB", "VSS", "VSS"),
+        )),
+        RESET_WITH_ENABLE,
+        ("trigger reset", (
+            Connection("reset_inverter_up", "pmos", "RSTX", "RSTB", "VDD", "VDD"),
+            Connection("reset_inverter_down", "nmos", "RSTX", "RSTB", "VSS", "VSS"),
+            Connection("reset_trigger_p", "nmos", "TP", "RSTX", "VSS", "VSS"),
+            Connection("reset_trigger_n", "nmos", "TN", "RSTX", "VSS", "VSS"),
+        )),
+        ("bias and replica", (
+            Connection("bias_diode", "nmos", "IBIAS", "IBIAS", "BE", "VSS"),
+            Connection("bias_enable", "nmos", "BE", "VDD", "VSS", "VSS"),
+            Connection("input_bias_p", "nmos", "INP", "VDD", "IBIAS", "VSS"),
+            Connection("input_bias_n", "nmos", "INN", "VDD", "IBIAS", "VSS"),
+            Connection("replica", "nmos", "VBP", "IBIAS", "BE", "VSS"),
+            Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
+        )),
+        ("output stage", (
+            Connection("output_up_p", "pmos", "OUTP", "TP", "VDD", "VDD"),
+            Connection("output_down_p", "nmos", "OUTP", "TP", "VSS", "VSS"),
+            Connection("output_up_n", "pmos", "OUTN", "TN", "VDD", "VDD"),
+            Connection("output_down_n", "nmos", "OUTN", "TN", "VSS", "VSS"),
+        )),
+    ),
+)
+
+TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT, REFERENCE_LATCH, OFFSET_SERVO, TRIGGERED_LATCH)}
 
 
 def get(name: str) -> Topology:
