@@ -148,3 +148,63 @@ Each case was run in the shortest simulation that shows it on the first cut, and
      - medium
      - EN low holds the latch in reset and clears both outputs, the receiver reads the outputs before it drops EN, and a burst 5 ns after EN rises must be decided. The enable bench checks no fire after EN rises, a decision of each sign 5 ns after EN rises, and both outputs high within 5 ns of EN falling.
      - The enable bench (rows enable_fires, enable_decision_time, enable_clear). The first cut's EN only cuts the pair current: with a 480 mV burst decided at tt, OUTP stays low 90 ns after EN falls, because the trip stage's output node discharges through its bias mirror. enable_decision_time and enable_clear stand in signoff/pending.
+
+Third round: what the first two attempts showed
+-----------------------------------------------
+
+After attempts 1 and 2 of the topology study decided no 1 ns burst up to 240 mV, the plan's record of the study gained two trigger options for the third attempt and a ranking rule for attempts above the threshold grid. One reviewer who had no part in the change read it against the specification, the plan, the limits and the study's record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A trigger that is a damped latch falls on the pair current less the damping current, about 0.24 uA at ss_hot, and its switch needs about 0.22 V of fall to reach the microamps that slewing needs, so the decision takes 3.7 ns or more.
+     - high
+     - The switched current is fed back onto the tipping node so that the trigger regenerates, and the time budget at ss_hot gives the trigger's fall a line of its own.
+     - Attempt 3's hand budget and its measured split of the decision time into latch fall, trigger and output stage (topology study; tests/test_trigger.py, test_the_split_adds_up_to_the_decision and test_the_split_matches_ngspice_measures_on_the_attempt).
+   * - 19
+     - Attempt 1 fires within 1 us at ff_cold with a damping ratio of 1.63, so the band is about 1.65 to 2, and a replica of 1 um by 2 um against a 4 um by 2 um pair device has one sigma of mismatch as wide as the band.
+     - high
+     - The damping ratio is set from a 2 us run at ff_cold and held over the corners and 4.5 sigma of mismatch, with the damping taken from the pair's own bias and no replica offset.
+     - Attempt 3 in 10 mismatch samples and in 2 us idle runs after EN rises at ff_cold and ss_cold (topology study). The false_fire rows come with the noise benches.
+   * - 20
+     - No pair area closes the offset budget of about 1 mV input-referred at 4.5 sigma, and a pair large enough puts a 2 GHz pole on the 1 kOhm source.
+     - high
+     - Offset is cancelled by acting on the threshold currents, and the offset budget counts the input pole.
+     - Attempt 3's hand budget, which counts the pole and the offset of each option. The polarity_mismatch row on the extracted netlist.
+   * - 21
+     - The 9 to 10 sigma of a differential trigger count the pair's shot noise alone, and triode damping devices add 0.4 to 0.8 of it, which leaves 7 to 8 sigma against the 8.4 sigma needed.
+     - high
+     - Both options' budgets count every device's noise, and an option that cannot reach 8.4 sigma and close the offset budget is recorded as out of reach.
+     - Attempt 3's hand budget. The false_fire rows come with the noise benches.
+   * - 22
+     - At ss_hot attempts 1 and 2 give no held decision at any amplitude, so they stay tied above the threshold grid, and the pending rows' figures are not thresholds.
+     - medium
+     - The grid is extended to 960 mV for the ranking, ties go to the latch excursion at 30 mV over the output stage's trip fall, and the pending rows print their own figures with the burst threshold beside them.
+     - Comes with the study's choice (the threshold command's extended grid and the choice table).
+
+Channel length and the quasi-static model
+-----------------------------------------
+
+Found by an AC run of single devices with the kit's quasi-static and non-quasi-static PSP models (rfmode 0 and 1) and one transient of attempt 1's schematic with the non-quasi-static model on its pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The 2 um input pairs of the first cut and of attempts 1 and 2 keep about a tenth of their quasi-static transadmittance at 1.5 GHz at tt, and sign-off simulates the extracted netlist quasi-statically, so every figure of a long pair is optimistic.
+     - high
+     - Every device that the burst drives before the decision is short enough that both models agree within 10% in the real part of the transadmittance at 1.5 GHz, at its own idle bias and at ss_hot.
+     - tests/test_channel.py: test_the_signal_path_meets_the_rule_at_ss_hot (attempt 3 passes, the first cut and attempts 1 and 2 stand as listed misses), test_a_short_channel_passes_and_a_longer_one_fails and test_quasi_static_y21_against_the_gm_of_an_operating_point. The command is ``tiara-sizer channel``.

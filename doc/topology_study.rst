@@ -230,3 +230,116 @@ What it shows
 Cancelling offset does not open the window between deaf and unstable for this latch. The servo trims at most 2.55 mV and leaves the largest idle latch difference at 46.7 mV against 49.6 mV, because its loop gain is 0.05 to 0.08 and its reach is a few millivolts. Raising the loop gain does not help either. We ran ``tiara-sizer servo`` on a variant whose INN bias device is made weak (0.15 um / 1 um with its gate on VBN, so that the loop integrates, in a netlist edited by hand and not kept). Its idle trims grew to 3.6 mV to 74 mV, and at the nominal corners, with no mismatch at all, it left LP - LN at -3.4 mV to -13.4 mV, because the servo's own systematic offset (its folded branch against its direct one) now sets the latch difference. In the samples LP - LN stayed within -28 mV to +19 mV, better than 47 mV, but settling after EN rises took up to 1.17 us, or longer than the 1.5 us window in four runs, ff_cold still fired, and in 8 of the 17 step runs the decision no longer held until the reset.
 
 The window is set by the damping ratio's spread over the corners, not by mismatch. Without any mismatch, attempt 1 already sits past regeneration at ff_cold and far from it at the other corners (a latch gain of 0.5 to 1.5), so there is no corner where removing offset would let the latch sit closer. What the servo adds is 0.07 uA to 0.24 uA of idle current, 1.5 fF on each latch node, which cuts the latch excursion at 30 mV by a third or more, and a fire at ff_cold inside the enable bench's window. The next attempt separates the trigger from the polarity decision and takes the regeneration current from outside the idle pair current.
+
+Attempt 3: the burst-triggered latch
+------------------------------------
+
+designs/study/triggered_latch.toml on the topology triggered_latch separates the trigger from the hold. A damped latch senses the burst, and once one of its nodes has fallen far enough a trigger switches on a current that pulls that node the rest of the way down and holds the decision:
+
+- The input pair is 2 um / 0.4 um a device and the cross-coupled NMOS are 1 um / 0.3 um, so every device that carries the burst at idle meets the channel-length rule (below). The source link and the steering of both pair currents into the falling node are the reference latch's. The cross-coupled PMOS are gone, because the trigger holds the decision.
+- The damping PMOS are mirrored from a replica of one pair finger whose gate is on IBIAS, the pair's own gate bias, with no offset device. Each damping device is 8 fingers of the diode's 0.15 um / 0.5 um, so its current is a finger count times the replica's. A damping device alone at the design's VBP with 0.6 V on its drain, against the pair-side current of the design's operating point (plain ngspice, not kept), gives a damping ratio of 3.74 to 4.08 at six corners. ss_cold was not read this way, because its operating point converges to a decided latch.
+- Each latch node drives the gate of a trigger PMOS (1.2 um / 0.13 um) from VDD. Its drain, the trigger node TP or TN, is held near ground by a sink mirrored from IBIAS, so at idle the trigger carries nothing. When the latch node has fallen by about a PMOS threshold, the trigger node rises and switches on its booster (0.6 um / 0.2 um), which pulls the same latch node to ground, so the trigger regenerates. The booster's current flows only after the trigger has fired and until RST rises or EN falls.
+- The two trigger nodes inhibit each other through a cross-coupled NMOS pair, so only one side can fire. Without it an earlier sizing let both outputs fall at ff_hot and ff_cold for bursts of 480 mV and more, because a large burst's negative lobe tips the other side too.
+- Each output is an inverter off its trigger node, so the outputs draw no current at idle. RSTB (low while RST is high or EN is low) pulls both latch nodes up through 0.6 um reset PMOS and opens the boosters' common source switch, and its complement pulls both trigger nodes down.
+
+The trigger is the plainest form of the plan's option (b), off at idle rather than near its firing point. The forms that sat near their firing point all failed to hold idle over the corners and in mismatch with any sizing tried, in some thousands of threshold probes on hand-written netlists (plain ngspice, not kept): latch nodes held one threshold below VDD by diode loads with a current limiter, so that a mirrored sense PMOS sat at its firing point, with and without cross-coupled PMOS and per-side boosters; a trigger gate AC-coupled to the latch node through an accumulation-mode PMOS and biased from a replica; and a pair fed from a tail current source. The diode-loaded forms draw their threshold from a ratio of a mirrored current to a limiter's current, and that ratio moved by more than the margin between idle fires and no decision at all from one corner to another. The tail current source holds the pair current over the corners, but it caps the current that a large burst can steer into the falling node at the tail current, so with a damping ratio above 2 no burst up to 960 mV tipped the latch, and every lower ratio tried fired at idle at three or more corners.
+
+Hand budget at ss_hot
+~~~~~~~~~~~~~~~~~~~~~
+
+The budget is the plan's, at ss_hot with 0.53 uA a side and a gm/ID of 19 to 23 /V, before any sizing. The signal and noise figures come from the short numerical calculation described under "Hand budget at ss_hot" above (not kept), run for both options: the differential charge of a 30 mV burst filtered by one first-order node against the shot noise of both pair devices on the same node, and the rise of the pair's total current over the 1 ns burst against the shot noise of both devices over 1 ns.
+
+=============================================  ===============================  ===============================
+Line                                           (a) common-mode rise             (b) differential current past
+                                                                                a threshold current
+=============================================  ===============================  ===============================
+signal of a 30 mV burst                        2.0% to 3.0% rise a side, 22     first lobe on a 0.18 ns node,
+                                               to 32 aC over the burst          33 to 39 aC (lobe 64 to 78 aC)
+pair shot noise                                13 aC over 1 ns                  3.9 aC over 0.18 ns
+signal over pair noise                         1.7 to 2.4 sigma                 8.4 to 10.2 sigma
+with triode damping (0.4 to 0.8 of the         1.2 to 2.1 sigma                 6.3 to 8.6 sigma
+pair's variance)
+with saturated damping at gm/ID 5 /V (0.23)    1.5 to 2.2 sigma                 7.6 to 9.2 sigma
+input pole, 4 fF of pair gate on 1 kOhm        40 GHz, 0.1% loss                40 GHz, 0.1% loss
+offset after a cancellation that trims each    no polarity offset, but the      about 2.2 mV input-referred
+damping current (4 um2 PMOS sense devices)     trigger threshold is 2 sigma     sigma against 0.5 mV allowed
+damping ratio over corners and mismatch        not used                         4.5 sigma of pair and damping
+                                                                                mismatch is about 50% of the
+                                                                                ratio, the band 1.65 to 2 is 20%
+time: build-up                                 1.0 ns                           1.0 ns
+time: trigger's own fall (0.22 V on 3 fF)      not reached                      1.25 ns at the full 0.53 uA
+time: slewing (7 fF, 0.52 V, 3 uA)             1.2 ns                           1.2 ns
+time: output stage                             0.3 ns                           0.3 ns
+total                                          3.5 ns                           3.75 ns
+=============================================  ===============================  ===============================
+
+The allowed offset follows from the plan's rule that twice 4.5 sigma of offset plus 7 sigma of noise must stay below the burst's drive. With 9.3 sigma at 30 mV (gm/ID 21 /V), one sigma of noise is worth 3.2 mV of burst, and a static offset on the 0.18 ns node is worth 1.67 times its value in burst amplitude, which leaves 0.5 mV of offset sigma at the input. A per-side loop that trims each damping current to its own pair current leaves the mismatch of its sense devices, 1.1 mV of gate drive for 4 um2 PMOS, which is 2.5% of the damping current or 2.2 mV at the input.
+
+Option (b) has the larger margin, so attempt 3 is built on it. It cannot reach 8.4 sigma at ss_hot. The pair alone gives 8.4 to 10.2 sigma, the damping devices take 0.8 to 2.6 sigma of that, and the offset that a cancellation leaves is four times what the remaining margin allows. Nor can it meet 3 ns at ss_hot: with the plan's 0.22 V of fall before the switch conducts, the trigger's line alone is 1.25 ns at the full pair current, and the four lines add up to 3.75 ns. The regeneration that feeds the switched current back shortens the trigger's line only after the switch conducts. So attempt 3 is out of reach, and it is sized for its best burst threshold so that the record has a measured figure.
+
+Results
+~~~~~~~
+
+Schematic runs of the attempt's netlist from ``make study`` (build/study/triggered_latch/pulse_detector.spice):
+
+- ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10 -D schematic=build/study/triggered_latch/pulse_detector.spice``.
+- ``tiara-sizer threshold --design designs/study/triggered_latch.toml`` at the seven corners and samples 1 to 10.
+- A bisection of the burst threshold from 1 mV to 960 mV with ``tiara_sizer.threshold.bisect`` on the same probe decks, with 360, 480, 720 and 960 mV added to the grid (a script, not kept), because the threshold command stops at 240 mV.
+- ``tiara-sizer trigger --design designs/study/triggered_latch.toml --amplitude 900`` at the seven corners.
+- The burst and enable benches with the amplitude changed to 900 mV in copies of the decks (not kept), run through ``signoff sim`` at the seven corners and samples 1 to 10.
+- ``tiara-sizer channel --design designs/study/triggered_latch.toml``.
+
+=========  ===============  ===============  ============  ==============  =======  ==========
+Corner     Step threshold   Burst threshold  Decision at   Latch           Idle     Idle fires
+           (attempt 1, 3)   (attempt 3)      30 mV         excursion at    current
+                                                           30 mV
+=========  ===============  ===============  ============  ==============  =======  ==========
+tt         107.3, 119.8 mV  445.8 mV         none          2.50 mV         0.763    0
+ss_hot     177.0, 148.6 mV  602.3 mV         none          1.78 mV         0.656    0
+ss_cold    94.0, 103.0 mV   420.0 mV         none          1.93 mV         0.487    0
+ff_hot     140.2, 129.3 mV  474.8 mV         none          3.78 mV         1.582    0
+ff_cold    48.0, 103.0 mV   346.9 mV         none          3.60 mV         0.957    0
+sf_hot     141.1, 145.1 mV  542.3 mV         none          1.88 mV         0.733    0
+fs_cold    91.8, 102.5 mV   375.9 mV         none          3.40 mV         0.867    0
+=========  ===============  ===============  ============  ==============  =======  ==========
+
+Idle currents are in uA. Both signs gave the same thresholds at every corner, and the table gives the worse. Idle fires count the outputs low when each burst starts (burst bench) and the fires in the 200 ns after EN rises (enable bench). The threshold command itself prints "above 240 mV" for every burst threshold of attempt 3, as it does for attempts 1 and 2, and the thresholds of attempts 1 and 2 above 240 mV were never bisected.
+
+In the ten mismatch samples at tt the worse step threshold spans 94.2 mV to 150.3 mV and the worse burst threshold 425.6 mV to 488.4 mV (sample 4). No sample fires at idle, none decides a 30 mV burst, and the idle current spans 0.62 uA to 1.01 uA.
+
+At 900 mV both polarities are decided and held until the reset at every corner and in every sample, in 0.29 ns (ff_cold) to 0.81 ns (ss_hot), and 0.37 ns to 0.41 ns in the samples. The enable bench at 900 mV counts no fire after EN rises, decides both signs 5 ns after EN rises in 0.29 ns to 0.84 ns, and clears both outputs within 0.22 ns to 0.49 ns of EN falling, so its three rows are met at every corner. The trigger's split of the decision at 900 mV:
+
+=========  ===========  ============  =======  ============
+Corner     Latch fall   Trigger       Output   Decision
+           (0.1 V)      (to VDD/2)    stage
+=========  ===========  ============  =======  ============
+tt         0.169 ns     0.142 ns      0.074    0.385 ns
+ss_hot     0.216 ns     0.405 ns      0.187    0.807 ns
+ss_cold    0.153 ns     0.149 ns      0.109    0.411 ns
+ff_hot     0.193 ns     0.165 ns      0.058    0.416 ns
+ff_cold    0.144 ns     0.099 ns      0.045    0.289 ns
+sf_hot     0.215 ns     0.248 ns      0.121    0.583 ns
+fs_cold    0.145 ns     0.113 ns      0.053    0.311 ns
+=========  ===========  ============  =======  ============
+
+The latch fall is the time from onset until the deciding latch node is 0.1 V below its idle level, the trigger is the time from there until the trigger node passes VDD/2, and the output stage the time from there until the output passes VDD/2 (all in ns). tests/test_trigger.py holds the split against ngspice's own measures of the same run at tt.
+
+After EN rises, 2 us with no input at ff_cold, ss_cold, tt, ff_hot and fs_cold and in samples 1 to 10 at tt (plain ngspice with EN low for 100 ns, not kept) leave both outputs above 99% of VDD throughout. The largest latch difference in the samples is 7.0 mV (sample 7), and 0.0 mV at the corners.
+
+Halving one damping device (4 fingers against 8, in a design file edited for the check and not kept) fires the latch at idle at ff_hot and fs_cold and in samples 6, 8 and 9, so the halved-damping fault has a failure to catch. With 6 fingers on both sides sample 9 of 30 fires, and with 5 fingers three of 30, while 7 and 8 fingers hold idle in all 30, so the chosen 8 fingers sit one finger above the last count that fired.
+
+The channel-length rule at ss_hot (``tiara-sizer channel``):
+
+=========  ===========  ========  ============  ================  =====  =====
+Device     Size         Idle      Quasi-static  Non-quasi-static  Ratio  Rule
+=========  ===========  ========  ============  ================  =====  =====
+input_p    2 / 0.4 um   0.228 uA  5.217 uS      5.076 uS          0.973  pass
+cross_n_p  1 / 0.3 um   0.228 uA  5.161 uS      5.080 uS          0.984  pass
+=========  ===========  ========  ============  ================  =====  =====
+
+The N side gives the same figures. The trigger and booster are off at idle and so carry no signal for the rule to hold. The first cut and attempts 1 and 2 keep 0.47 to 0.49 of their pairs' Re(Y21) at ss_hot.
+
+What it shows
+~~~~~~~~~~~~~
+
+Separating the trigger from the hold gives the study its first design that decides a 1 ns burst within 3 ns at every corner and in every sample, with the idle current inside the limit (1.58 uA at ff_hot) and no fire in 2 us, and with a signal path that the quasi-static extraction can be trusted on. It does so far from 30 mV. Its worst burst threshold is 602.3 mV at ss_hot, where the pair's shot noise would allow 8.4 sigma at 27 mV on an ideal first-order node (9.3 sigma at 30 mV with gm/ID 21 /V), so attempt 3 sits about 22 times above the bound. The latch moves its nodes by only 1.8 mV to 3.8 mV for a 30 mV burst, because its damping ratio of about 3.9 keeps the nodes within about 20 mV of VDD, where the trigger PMOS needs about 0.3 V of fall. Lower ratios fire in mismatch, and the ratio cannot be lowered without an offset cancellation that this attempt does not have.

@@ -6,7 +6,7 @@ tiara-sizer sizes low-power pulse detectors on IHP SG13G2 (sg13_lv_nmos and sg13
 
 The detector is a regenerative latch that is held just short of regeneration. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains. A cross-coupled PMOS pair closes the latch, and two damping PMOS, biased from IBIAS, keep both latch nodes (LP and LN) near VDD while no signal is present. A burst raises the pair current, the loop gain passes one, and the polarity of the burst decides which latch node falls. Each latch node drives a PMOS trip device with a mirrored load, which trips about 0.1 to 0.2 V below the node's idle level, and an inverter buffers it to a CMOS output. RST pulls both latch nodes back to VDD.
 
-This first cut holds its idle current at every corner but decides no 30 mV burst (doc/pulse_detector.rst gives its measured results and why it misses). A study of three topologies replaces it (doc/topology_study.rst). Each attempt is a design file under designs/study/ that names its topology, and tiara_sizer/topology.py keeps every topology's connectivity by name.
+This first cut holds its idle current at every corner but decides no 30 mV burst (doc/pulse_detector.rst gives its measured results and why it misses). A study of three topologies replaces it (doc/topology_study.rst): the reference latch at its best, the same latch with an offset servo, and a burst-triggered latch. Each attempt is a design file under designs/study/ that names its topology, and tiara_sizer/topology.py keeps every topology's connectivity by name.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -39,6 +39,8 @@ Sign-off needs the `signoff` command installed on the machine, which runs the ki
     signoff run signoff/pulse_detector.toml
 
 Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst and enable. The burst and enable decks write their waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
+
+`tiara-sizer channel --design FILE [--corner NAME]` holds the signal path of a design (the devices that its topology names) to the channel-length rule: at the device's idle bias in the design, the kit's non-quasi-static model (rfmode=1) must give the real part of the transadmittance at 1.5 GHz within 10% of the quasi-static model's, at ss_hot by default. `tiara-sizer trigger --design FILE --amplitude MV` splits the decision time of a triggered latch into the latch node's first 0.1 V of fall, the trigger and the output stage, in runs under build/trigger.
 
 The benches run on a study design's schematic with `signoff sim signoff/pulse_detector.toml burst --schematic -D schematic=build/study/NAME/pulse_detector.spice`. `tiara-sizer threshold --design FILE [--corner NAME] [--sample N]` bisects the smallest held step decided within 20 ns and the smallest 1 ns burst decided within 3 ns, for both signs, in ngspice runs of its own under build/threshold. `tiara-sizer servo --design FILE` measures an offset servo in runs under build/servo: how long the latch difference LP - LN takes to settle within 1 mV after EN rises and after a reset that follows a decision, the trim it holds at idle, and how far it can move INN while a DC current into INP pulls the latch off balance.
 
