@@ -280,7 +280,7 @@ Option (b) has the larger margin, so attempt 3 is built on it. It cannot reach 8
 Results
 ~~~~~~~
 
-Schematic runs of the attempt's netlist from ``make study`` (build/study/triggered_latch/pulse_detector.spice):
+Schematic runs of the attempt's netlist from ``make study`` (build/study/triggered_latch/pulse_detector.spice) on commit b5062a0:
 
 - ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10 -D schematic=build/study/triggered_latch/pulse_detector.spice``.
 - ``tiara-sizer threshold --design designs/study/triggered_latch.toml`` at the seven corners and samples 1 to 10.
