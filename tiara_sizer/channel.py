@@ -1,8 +1,6 @@
 """Channel-length rule: quasi-static and non-quasi-static Re(Y21) of the signal path at 1.5 GHz."""
 
 import math
-import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -68,20 +66,16 @@ class Row:
         return abs(self.ratio - 1) <= LIMIT
 
 
-class Simulator:
-    """Runs single decks in fresh folders, one ngspice process on one thread each."""
-
+class Simulator(threshold.Simulator):
     def __init__(self, pdk_root=None):
-        self.pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-        self.models = self.pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        if not (self.models / ".spiceinit").is_file():
-            raise ChannelError(f"{self.models / '.spiceinit'} not found, set PDK_ROOT")
-        if not shutil.which("ngspice"):
-            raise ChannelError("ngspice is not on PATH")
+        try:
+            super().__init__(pdk_root)
+        except threshold.ThresholdError as error:
+            raise ChannelError(str(error)) from None
 
     def run(self, folder: Path, text: str, name: str):
         try:
-            threshold.run_deck(folder, text, name, self.pdk_root)
+            self.run_deck(folder, text, name)
         except threshold.ThresholdError as error:
             raise ChannelError(str(error)) from None
 

@@ -240,23 +240,30 @@ def read_outcome(folder, kind: str, sign: str, vdd: float) -> Outcome:
     return Outcome(True, PASSED, decision.decision_ns)
 
 
-class Runner:
-    """Runs probes of one design in numbered folders, one ngspice process and thread each."""
+class Simulator:
+    """ngspice with the kit's models, one run folder, process and thread a deck."""
 
-    def __init__(self, netlist, work, pdk_root=None):
-        self.netlist = Path(netlist).resolve()
-        self.work = Path(work)
+    def __init__(self, pdk_root=None):
         self.pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
         self.models = self.pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice"
         if not (self.models / ".spiceinit").is_file():
             raise ThresholdError(f"{self.models / '.spiceinit'} not found, set PDK_ROOT")
         if not shutil.which("ngspice"):
             raise ThresholdError("ngspice is not on PATH")
-        if not self.netlist.is_file():
-            raise ThresholdError(f"{self.netlist} not found")
 
     def run_deck(self, folder: Path, text: str, name: str = "probe"):
         run_deck(folder, text, name, self.pdk_root)
+
+
+class Runner(Simulator):
+    """Runs probes of one design in numbered folders."""
+
+    def __init__(self, netlist, work, pdk_root=None):
+        super().__init__(pdk_root)
+        self.netlist = Path(netlist).resolve()
+        self.work = Path(work)
+        if not self.netlist.is_file():
+            raise ThresholdError(f"{self.netlist} not found")
 
     def probe(self, corner: Corner, kind: str, sign: str, amplitude: float) -> Outcome:
         folder = self.work / corner.label / f"{kind}_{sign}_{amplitude * 1e6:.0f}uv"
