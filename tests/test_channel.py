@@ -170,7 +170,7 @@ def test_the_command_refuses_a_bad_signal_path(tmp_path, monkeypatch, capsys, na
 # the command's table and status
 
 def fake_row(name, ratio):
-    return channel.Row(name, "nmos", 4.0, 0.35, 1, 1, 0.55, 12.0, 12.0 * ratio)
+    return channel.Row(Device(name, "nmos", "D", "G", "S", "B", 4.0, 0.35, 1, 1), 0.55, 12.0, 12.0 * ratio)
 
 
 @pytest.mark.parametrize("ratios, status, last", [
@@ -218,5 +218,5 @@ def test_the_signal_path_meets_the_rule_at_ss_hot(tmp_path, monkeypatch, ss_hot,
 
     rows = channel.check(loaded, ss_hot, tmp_path / "work", threshold.default_jobs(), PDK_ROOT)
     print(channel.table(rows))
-    assert {row.device for row in rows} == set(loaded.topology.signal_path)
+    assert {row.device.name for row in rows} == set(loaded.topology.signal_path)
     assert all(row.passed for row in rows), channel.table(rows)

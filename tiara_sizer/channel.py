@@ -47,12 +47,7 @@ class Response:
 
 @dataclass(frozen=True)
 class Row:
-    device: str
-    kind: str
-    w: float
-    l: float
-    fingers: int
-    multiplier: int
+    device: Device
     current_ua: float
     quasi_static_us: float
     non_quasi_static_us: float
@@ -235,8 +230,7 @@ def judge(device: Device, quasi_static: Response, non_quasi_static: Response) ->
     if not quasi_static.y21_us > 0:
         raise ChannelError(f"{device.name}: the quasi-static Re(Y21) is {quasi_static.y21_us:g} uS, "
                            f"so the device carries no signal at its bias")
-    return Row(device.name, device.kind, device.w, device.l, device.fingers, device.multiplier,
-               quasi_static.current_ua, quasi_static.y21_us, non_quasi_static.y21_us)
+    return Row(device, quasi_static.current_ua, quasi_static.y21_us, non_quasi_static.y21_us)
 
 
 def compare(simulator: Simulator, corner: Corner, device: Device, bias: Bias, folder) -> Row:
@@ -274,8 +268,8 @@ def check(loaded: Design, corner: Corner, work, jobs: int = 1, pdk_root=None, so
 
 def table(rows) -> str:
     columns = ("device", "kind", "w um", "l um", "fingers", "m", "id uA", "qs uS", "nqs uS", "nqs/qs", "rule")
-    lines = [[row.device, row.kind, f"{row.w:g}", f"{row.l:g}", str(row.fingers), str(row.multiplier),
-              f"{row.current_ua:.3f}", f"{row.quasi_static_us:.3f}", f"{row.non_quasi_static_us:.3f}",
+    lines = [[row.device.name, row.device.kind, f"{row.device.w:g}", f"{row.device.l:g}",
+              str(row.device.fingers), str(row.device.multiplier), f"{row.current_ua:.3f}", f"{row.quasi_static_us:.3f}", f"{row.non_quasi_static_us:.3f}",
               f"{row.ratio:.3f}", "pass" if row.passed else "FAIL"] for row in rows]
     return measure.text_table(columns, lines)
 
