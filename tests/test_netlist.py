@@ -3,6 +3,8 @@ import pytest
 from support import DESIGN, STUDY
 from tiara_sizer import design, netlist, schematic, topology
 
+STUDY_BY_NAME = {path.stem: path for path in STUDY}
+
 
 def test_xschem_netlists_the_schematic(tmp_path, xschem):
     loaded = design.load(DESIGN)
@@ -69,3 +71,41 @@ def test_study_design_netlists_with_its_own_devices(tmp_path, monkeypatch, path)
         for device in loaded.devices.values()
     )
     assert sorted(line for line in lines if line.startswith("XM")) == expected
+
+
+# the non-quasi-static model on named devices
+
+def test_rfmode_marks_the_named_devices_and_leaves_the_rest(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    loaded = design.load(STUDY_BY_NAME["triggered_latch"])
+    source = netlist.write(loaded, tmp_path / "out", "designs/study/triggered_latch.toml")
+    names = loaded.topology.signal_path
+
+    target = netlist.with_rfmode(source, names, tmp_path / "out" / "marked.spice")
+
+    before, after = source.read_text().splitlines(), target.read_text().splitlines()
+    assert len(before) == len(after)
+    marked = [line for line in after if line.endswith(" rfmode=1")]
+    assert sorted(line.split()[0] for line in marked) == sorted(f"XM{name}" for name in names)
+    for old, new in zip(before, after):
+        assert new in (old, f"{old} rfmode=1")
+
+
+@pytest.mark.parametrize("text, names, words", [
+    ("XMa d g s b sg13_lv_nmos w=1u l=1u\n", (), "no devices named"),
+    ("XMa d g s b sg13_lv_nmos w=1u l=1u\n", ("b",), "expected one instance XMb, found 0"),
+    ("XMa d g s b sg13_lv_nmos w=1u\nXMa d g s b sg13_lv_nmos w=1u\n", ("a",), "found 2"),
+    ("XMa d g s b sg13_lv_nmos w=1u rfmode=0\n", ("a",), "already sets rfmode"),
+    ("XMa d g s b sg13_lv_nmos\n+ w=1u l=1u\n", ("a",), "continuation line"),
+])
+def test_rfmode_refuses_what_it_cannot_mark(tmp_path, text, names, words):
+    source = tmp_path / "in.spice"
+    source.write_text(text)
+    with pytest.raises(netlist.NetlistError, match=words):
+        netlist.with_rfmode(source, names, tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_rfmode_on_a_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="cannot read"):
+        netlist.with_rfmode(tmp_path / "absent.spice", ("a",), tmp_path / "out.spice")

@@ -1,15 +1,17 @@
+import dataclasses
 import os
 import re
 import shutil
 import stat
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from support import FIRST_CUT, PDK_ROOT, REPO
-from tiara_sizer import burst, cli, design, netlist, threshold
+from tiara_sizer import burst, cli, design, netlist, threshold, topology
 from tiara_sizer.threshold import Outcome, Threshold
 
 LIMITS = REPO / "signoff" / "pulse_detector.limits.toml"
@@ -32,7 +34,7 @@ def responder(level, calls=None):
 
 # bisection against a fake responder
 
-@pytest.mark.parametrize("level", [1.2e-3, 3.3e-3, 29.9e-3, 130.2e-3, 239.7e-3])
+@pytest.mark.parametrize("level", [1.2e-3, 3.3e-3, 29.9e-3, 130.2e-3, 239.7e-3, 602.3e-3, 959.7e-3])
 def test_finds_a_level_inside_the_range(level):
     found = threshold.bisect(responder(level))
     assert found.state == "found"
@@ -45,16 +47,17 @@ def test_just_past_the_low_end_prints_as_at_most_1_mv():
     assert found.text() == "1 mV or less"
 
 
-def test_just_past_the_high_end_prints_as_above_240_mv():
-    found = threshold.bisect(responder(240.3e-3))
+def test_just_past_the_high_end_prints_as_above_960_mv():
+    found = threshold.bisect(responder(960.3e-3))
     assert found.state == "above"
-    assert found.text() == "above 240 mV"
+    assert found.text() == "above 960 mV"
+    assert found.bands == ()
 
 
 def test_exactly_at_the_ends():
     assert threshold.bisect(responder(1e-3)).state == "below"
-    at_top = threshold.bisect(responder(240e-3))
-    assert (at_top.state, at_top.volts) == ("found", 240e-3)
+    at_top = threshold.bisect(responder(960e-3))
+    assert (at_top.state, at_top.volts) == ("found", 960e-3)
 
 
 def test_probes_stay_inside_the_range():
@@ -64,13 +67,40 @@ def test_probes_stay_inside_the_range():
     assert len(calls) <= len(threshold.GRID) + 8
 
 
-def test_a_response_that_is_not_monotonic_is_an_error():
+def window_responder(*spans):
+    """A fake detector that decides inside the given (from, below) spans only."""
     def probe(amplitude):
-        passed = 10e-3 <= amplitude < 100e-3
+        passed = any(start <= amplitude < stop for start, stop in spans)
         return Outcome(passed, threshold.PASSED if passed else "no decision in the window", 1.0)
+    return probe
 
-    with pytest.raises(threshold.ThresholdError, match="not monotonic"):
-        threshold.bisect(probe)
+
+def test_a_band_that_is_not_monotonic_is_recorded_and_the_bisection_goes_on_above_it():
+    found = threshold.bisect(window_responder((10e-3, 100e-3), (500e-3, 1.0)))
+    assert found.state == "found"
+    assert 500e-3 <= found.volts <= 500e-3 + threshold.RESOLUTION
+    assert found.bands == ((64e-3, 128e-3),)
+    assert found.text().endswith(" mV, decided at 64 but not 128 mV")
+
+
+def test_a_band_below_a_top_that_fails_is_recorded_with_above():
+    # the reference latch's kind of response: a large burst falls and then lets go
+    found = threshold.bisect(window_responder((300e-3, 700e-3)))
+    assert found.state == "above"
+    assert found.bands == ((480e-3, 720e-3),)
+    assert found.text() == "above 960 mV, decided at 480 but not 720 mV"
+
+
+def test_two_bands_are_both_recorded():
+    found = threshold.bisect(window_responder((3e-3, 5e-3), (100e-3, 300e-3), (400e-3, 1.0)))
+    assert found.bands == ((4e-3, 8e-3), (240e-3, 360e-3))
+    assert 400e-3 <= found.volts <= 400e-3 + threshold.RESOLUTION
+
+
+def test_a_band_that_starts_at_the_low_end_leaves_no_below():
+    found = threshold.bisect(window_responder((0, 1.5e-3), (50e-3, 1.0)))
+    assert found.state == "found"
+    assert found.bands == ((1e-3, 2e-3),)
 
 
 def test_an_idle_fire_stops_the_bisection():
@@ -252,6 +282,37 @@ def test_a_bad_corner_list_is_refused(tmp_path, capsys, arguments, words, comman
     assert not any(tmp_path.iterdir())
 
 
+# the non-quasi-static option
+
+def test_nqs_runs_the_marked_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 1"))
+    study = REPO / "designs" / "study" / "triggered_latch.toml"
+    status = cli.main(["threshold", "--nqs", "--design", str(study), "--corner", "tt", "--jobs", "1",
+                       "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "ngspice exited with 1" in capsys.readouterr().err
+
+    decks = list((tmp_path / "work").rglob("probe.sp"))
+    assert decks
+    included = {line.split()[1] for deck in decks for line in deck.read_text().splitlines()
+                if line.startswith(".include")}
+    assert len(included) == 1
+    marked = Path(included.pop())
+    assert marked.name == "pulse_detector_nqs.spice"
+    names = {line.split()[0][2:] for line in marked.read_text().splitlines() if line.endswith(" rfmode=1")}
+    assert names == set(design.load(study).topology.signal_path)
+
+
+def test_nqs_without_a_signal_path_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(topology.TOPOLOGIES, "first_cut", dataclasses.replace(topology.FIRST_CUT, signal_path=()))
+    status = cli.main(["threshold", "--nqs", "--design", str(FIRST_CUT), "--corner", "tt",
+                       "--work", str(tmp_path)])
+    assert status == 1
+    assert "names no signal path" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
 # the table
 
 def test_table_prints_the_worse_sign():
@@ -262,8 +323,42 @@ def test_table_prints_the_worse_sign():
     })
     lines = threshold.table([row]).splitlines()
     assert lines[0].split("  ")[0] == "corner"
-    assert lines[1].split() == ["tt", "40.0", "mV", "45.5", "mV", "45.5", "mV", "above", "240", "mV", "200.0", "mV",
-                                "above", "240", "mV"]
+    assert lines[1].split() == ["tt", "40.0", "mV", "45.5", "mV", "45.5", "mV", "above", "960", "mV", "200.0", "mV",
+                                "above", "960", "mV"]
+    assert lines[-1] == "model: quasi-static on every device"
+
+
+def threshold_row(name, step, burst):
+    corner = threshold.Corner(name, "tt", 1.2, 27, 1e-7)
+    return threshold.Row(corner, {("step", "pos"): step, ("step", "neg"): step,
+                                  ("burst", "pos"): burst, ("burst", "neg"): burst})
+
+
+@pytest.mark.parametrize("lower, higher", [(ORDERED[i], ORDERED[i + 1]) for i in range(len(ORDERED) - 1)])
+def test_worst_row_in_both_orders(lower, higher):
+    first, second = threshold_row("a", lower, lower), threshold_row("b", higher, higher)
+    for rows in ([first, second], [second, first]):
+        assert threshold.worst(rows, "burst") is second
+        assert threshold.worst(rows, "step") is second
+
+
+def test_worst_row_of_equals_is_the_first():
+    first, second = (threshold_row(name, Threshold("above"), Threshold("found", 0.3)) for name in "ab")
+    assert threshold.worst([first, second], "burst") is first
+    assert threshold.worst([second, first], "burst") is second
+
+
+def test_worst_of_no_rows_is_refused():
+    with pytest.raises(threshold.ThresholdError, match="no rows"):
+        threshold.worst([], "burst")
+
+
+def test_table_names_the_worst_corner_and_the_model():
+    rows = [threshold_row("tt", Threshold("found", 60e-3), Threshold("found", 450e-3)),
+            threshold_row("ss_hot", Threshold("found", 50e-3), Threshold("found", 602.3e-3))]
+    lines = threshold.table(rows, ("input_p", "input_n")).splitlines()
+    assert lines[-3:] == ["worst step: 60.0 mV at tt", "worst burst: 602.3 mV at ss_hot",
+                          "model: non-quasi-static (rfmode=1) on input_p, input_n, quasi-static elsewhere"]
 
 
 # the first cut at tt, and a second simulation of its step threshold
@@ -318,15 +413,16 @@ def first_cut_at_tt(tmp_path_factory):
 
 def test_first_cut_thresholds_at_tt(first_cut_at_tt):
     table, _ = first_cut_at_tt
-    header, row = table.splitlines()
+    header, row = table.splitlines()[:2]
     assert header.split("  ")[0] == "corner"
     assert row.startswith("tt ")
 
-    # held steps decide at 40 to 93 mV over the corners, and no 1 ns burst up to 240 mV decides in 3 ns
+    # held steps decide at 40 to 93 mV over the corners, and a 1 ns burst of 480 mV takes 6.6 ns at tt
     cells = re.split(r"\s{2,}", row)[1:]
     steps = [float(cell.split()[0]) for cell in cells[:3]]
     assert all(40 <= step <= 93 for step in steps)
-    assert cells[3:] == ["above 240 mV"] * 3
+    bursts = [float(cell.split()[0]) for cell in cells[3:]]
+    assert all(480 < burst < 960 for burst in bursts)
 
 
 def run_step_check(folder, netlist, amplitude):
@@ -370,12 +466,19 @@ echo "check_outn_least = $&outn_least"
 """
 
 
-def run_burst_bench(folder, netlist, corner, amplitude):
+REBOUND_CHECK = """\
+meas tran rise_pos when v(outp)={half} rise=1 from=101.1n
+let rebound_ns = (rise_pos - 101.1e-9) * 1e9
+echo "check_rebound_ns = $&rebound_ns"
+"""
+
+
+def run_burst_bench(folder, netlist, corner, amplitude, checks=BURST_CHECKS):
     folder.mkdir()
     shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
     deck = (REPO / "benches" / "burst.sp").read_text()
     deck = deck.replace(".param amplitude=30m", f".param amplitude={amplitude * 1e3:.3f}m")
-    deck = deck.replace(".endc", BURST_CHECKS.format(half=corner.vdd / 2) + ".endc")
+    deck = deck.replace(".endc", checks.format(half=corner.vdd / 2) + ".endc")
     title, body = deck.split("\n", 1)
     header = [title, *threshold.header(corner, MODELS), f".include {netlist}"]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
@@ -386,10 +489,10 @@ def run_burst_bench(folder, netlist, corner, amplitude):
     return {name: float(value) for name, value in re.findall(r"^(check_\w+) = (\S+)$", result.stdout, re.MULTILINE)}
 
 
-def test_burst_threshold_against_the_burst_bench(tmp_path, monkeypatch):
-    # No design decides a 1 ns burst inside the range, so this bisects above it: the
-    # reference latch at ff_cold decides a positive burst of 600 mV in about 1 ns, and
-    # one of 720 mV falls but lets go, so the range stops at 600 mV.
+def test_burst_threshold_and_band_against_the_burst_bench(tmp_path, monkeypatch):
+    # The reference latch at ff_cold decides a positive burst of 600 mV in about 1 ns, and
+    # one of 720 mV falls but lets go, so a range up to 720 mV holds a band that is not
+    # monotonic above the threshold.
     monkeypatch.setenv("HOME", str(tmp_path))
     study = REPO / "designs" / "study" / "reference_latch.toml"
     netlist_path = netlist.write(design.load(study), tmp_path / "xschem", "designs/study/reference_latch.toml")
@@ -397,8 +500,14 @@ def test_burst_threshold_against_the_burst_bench(tmp_path, monkeypatch):
     runner = threshold.Runner(netlist_path, tmp_path / "work")
 
     found = threshold.bisect(lambda amplitude: runner.probe(corner, "burst", "pos", amplitude),
+                             lowest=240e-3, highest=720e-3, grid=(240e-3, 360e-3, 480e-3, 600e-3, 720e-3))
+    assert found.state == "above"
+    assert found.bands == ((600e-3, 720e-3),)
+
+    # the threshold below the band, bisected inside it
+    found = threshold.bisect(lambda amplitude: runner.probe(corner, "burst", "pos", amplitude),
                              lowest=240e-3, highest=600e-3, grid=(240e-3, 360e-3, 480e-3, 600e-3))
-    assert found.state == "found"
+    assert found.state == "found" and found.bands == ()
 
     above = run_burst_bench(tmp_path / "above", netlist_path, corner, found.volts + 1e-3)
     assert above["check_decision_ns"] <= 3
@@ -407,3 +516,8 @@ def test_burst_threshold_against_the_burst_bench(tmp_path, monkeypatch):
 
     below = run_burst_bench(tmp_path / "below", netlist_path, corner, found.volts - 1e-3)
     assert below["check_decision_ns"] > 3 or below["check_outp_after"] > corner.vdd / 2
+
+    # at the band's top the output falls in time and then rises again before the reset
+    band_top = run_burst_bench(tmp_path / "band_top", netlist_path, corner, 720e-3, BURST_CHECKS + REBOUND_CHECK)
+    assert band_top["check_decision_ns"] <= 3
+    assert band_top["check_decision_ns"] < band_top["check_rebound_ns"] < 50

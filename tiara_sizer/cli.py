@@ -49,6 +49,10 @@ def main(argv=None) -> int:
         corner_command.add_argument("--work", default=default_work, help=f"run folders (default {default_work})")
         corner_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
                                     help="ngspice runs at once (default the cores less one)")
+        if name == "threshold":
+            corner_command.add_argument("--nqs", action="store_true",
+                                        help="the kit's non-quasi-static model (rfmode=1) on the topology's "
+                                             "signal-path devices")
         if name == "trigger":
             corner_command.add_argument("--amplitude", type=float, required=True,
                                         help="burst amplitude between INP and INN at the source, in mV")
@@ -123,12 +127,14 @@ def select_corners(arguments) -> list:
     return corners
 
 
-def run_on_corners(arguments, command, measure_all, table) -> int:
+def run_on_corners(arguments, command, measure_all, table, signal_path=()) -> int:
     loaded = design.load(arguments.design)
     work = Path(arguments.work) / Path(arguments.design).stem
     try:
         corners = select_corners(arguments)
         target = netlist.write(loaded, work / "xschem", shown_path(arguments.design))
+        if signal_path:
+            target = netlist.with_rfmode(target, signal_path, target.with_name(f"{target.stem}_nqs.spice"))
         runner = threshold.Runner(target, work)
         rows = measure_all(runner, corners, arguments.jobs)
     except (OSError, netlist.NetlistError, threshold.ThresholdError) as error:
@@ -139,7 +145,15 @@ def run_on_corners(arguments, command, measure_all, table) -> int:
 
 
 def print_thresholds(arguments) -> int:
-    return run_on_corners(arguments, "threshold", threshold.measure_all, threshold.table)
+    if not arguments.nqs:
+        return run_on_corners(arguments, "threshold", threshold.measure_all, threshold.table)
+    try:
+        names = [device.name for device in channel.signal_path(design.load(arguments.design))]
+    except channel.ChannelError as error:
+        print(f"tiara-sizer threshold: {error}", file=sys.stderr)
+        return 1
+    return run_on_corners(arguments, "threshold", threshold.measure_all,
+                          lambda rows: threshold.table(rows, names), names)
 
 
 def print_servo(arguments) -> int:

@@ -55,3 +55,30 @@ def write(design: Design, out_dir, source: str, pdk_root=None) -> Path:
     if not any(line.startswith(f".subckt {design.cell} ") for line in text.splitlines()):
         raise NetlistError(f"{target}: no .subckt {design.cell} line")
     return target
+
+
+def with_rfmode(source, names, target) -> Path:
+    """Copy a netlist with rfmode=1 (the kit's non-quasi-static model) on the named devices."""
+    names = list(names)
+    if not names:
+        raise NetlistError("no devices named for the non-quasi-static model")
+    source, target = Path(source), Path(target)
+    try:
+        lines = source.read_text().splitlines()
+    except OSError as error:
+        raise NetlistError(f"cannot read {source}: {error.strerror}") from None
+
+    for name in names:
+        found = [index for index, line in enumerate(lines) if line.split(maxsplit=1)[:1] == [f"XM{name}"]]
+        if len(found) != 1:
+            raise NetlistError(f"{source}: expected one instance XM{name}, found {len(found)}")
+        line = lines[found[0]]
+        if "rfmode=" in line.lower():
+            raise NetlistError(f"{source}: XM{name} already sets rfmode")
+        if found[0] + 1 < len(lines) and lines[found[0] + 1].startswith("+"):
+            raise NetlistError(f"{source}: XM{name} runs on to a continuation line")
+        lines[found[0]] = f"{line} rfmode=1"
+
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+    return target

@@ -2,8 +2,8 @@
 
 A probe runs one stimulus of one sign at one amplitude and reports whether the correct
 output fell in time and held. The bisection first probes a coarse grid over the whole
-range, so a response that is not monotonic in amplitude is caught, then halves the
-bracket between the largest failing and the smallest passing grid point.
+range and records every band where a decided amplitude is followed by one that is not,
+then halves the bracket above the largest failing grid point.
 """
 
 import os
@@ -16,9 +16,9 @@ from pathlib import Path
 from tiara_sizer import burst, design, measure
 
 LOWEST = 1e-3
-HIGHEST = 240e-3
+HIGHEST = 960e-3
 RESOLUTION = 0.5e-3
-GRID = (1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3, 64e-3, 128e-3, 240e-3)
+GRID = (1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3, 64e-3, 128e-3, 240e-3, 360e-3, 480e-3, 720e-3, 960e-3)
 
 KINDS = ("step", "burst")
 SIGNS = ("pos", "neg")
@@ -83,6 +83,8 @@ class Threshold:
     state: str  # found, below, above or idle
     volts: float | None = None
     reason: str = ""
+    # (decided, not decided) amplitude pairs of the grid where the response is not monotonic
+    bands: tuple = ()
 
     @property
     def rank(self):
@@ -91,12 +93,16 @@ class Threshold:
 
     def text(self) -> str:
         if self.state == "found":
-            return f"{self.volts * 1e3:.1f} mV"
-        if self.state == "below":
-            return f"{LOWEST * 1e3:g} mV or less"
-        if self.state == "above":
-            return f"above {HIGHEST * 1e3:g} mV"
-        return "fires at idle"
+            value = f"{self.volts * 1e3:.1f} mV"
+        elif self.state == "below":
+            value = f"{LOWEST * 1e3:g} mV or less"
+        elif self.state == "above":
+            value = f"above {HIGHEST * 1e3:g} mV"
+        else:
+            return "fires at idle"
+        for decided, missed in self.bands:
+            value += f", decided at {decided * 1e3:g} but not {missed * 1e3:g} mV"
+        return value
 
 
 def worse(first: Threshold, second: Threshold) -> Threshold:
@@ -104,7 +110,7 @@ def worse(first: Threshold, second: Threshold) -> Threshold:
 
 
 def bisect(probe, lowest=LOWEST, highest=HIGHEST, resolution=RESOLUTION, grid=GRID) -> Threshold:
-    """Smallest amplitude for which probe(amplitude) passes, to within resolution."""
+    """Smallest amplitude from which probe(amplitude) passes on every grid point above, to within resolution."""
     points = sorted({*grid, lowest, highest})
     if points[0] != lowest or points[-1] != highest:
         raise ThresholdError(f"the grid runs outside {lowest} to {highest}")
@@ -115,15 +121,17 @@ def bisect(probe, lowest=LOWEST, highest=HIGHEST, resolution=RESOLUTION, grid=GR
         if outcome.reason == IDLE_FIRE:
             return Threshold("idle", reason=outcome.reason)
         outcomes[amplitude] = outcome
-    _check_monotonic(outcomes)
+    bands = tuple((lower, higher) for lower, higher in zip(points, points[1:])
+                  if outcomes[lower].passed and not outcomes[higher].passed)
 
-    if not outcomes[highest].passed:
-        return Threshold("above", reason=outcomes[highest].reason)
-    if outcomes[lowest].passed:
+    failing = [amplitude for amplitude, outcome in outcomes.items() if not outcome.passed]
+    if not failing:
         return Threshold("below", reason=outcomes[lowest].reason)
+    if max(failing) == highest:
+        return Threshold("above", reason=outcomes[highest].reason, bands=bands)
 
-    failing = max(amplitude for amplitude, outcome in outcomes.items() if not outcome.passed)
-    passing = min(amplitude for amplitude, outcome in outcomes.items() if outcome.passed)
+    failing = max(failing)
+    passing = min(amplitude for amplitude in points if amplitude > failing)
     while passing - failing > resolution:
         middle = (failing + passing) / 2
         outcome = probe(middle)
@@ -134,15 +142,7 @@ def bisect(probe, lowest=LOWEST, highest=HIGHEST, resolution=RESOLUTION, grid=GR
             passing = middle
         else:
             failing = middle
-    return Threshold("found", passing, outcomes[passing].reason)
-
-
-def _check_monotonic(outcomes):
-    amplitudes = sorted(outcomes)
-    for lower, higher in zip(amplitudes, amplitudes[1:]):
-        if outcomes[lower].passed and not outcomes[higher].passed:
-            raise ThresholdError(f"not monotonic in amplitude: decided at {lower * 1e3:g} mV but not at "
-                                 f"{higher * 1e3:g} mV ({outcomes[higher].reason})")
+    return Threshold("found", passing, outcomes[passing].reason, bands)
 
 
 # corners
@@ -319,7 +319,18 @@ def measure_all(runner: Runner, corners, jobs: int) -> list[Row]:
     return rows
 
 
-def table(rows) -> str:
+def worst(rows, kind: str) -> Row:
+    """The row whose worse sign is the worst of all, the first of equals."""
+    if not rows:
+        raise ThresholdError("no rows to pick the worst from")
+    found = rows[0]
+    for row in rows[1:]:
+        if row.worst(kind).rank > found.worst(kind).rank:
+            found = row
+    return found
+
+
+def table(rows, signal_path=()) -> str:
     columns = ("corner", "step pos", "step neg", "step worse", "burst pos", "burst neg", "burst worse")
     lines = []
     for row in rows:
@@ -328,7 +339,16 @@ def table(rows) -> str:
             cells += [row.thresholds[(kind, "pos")].text(), row.thresholds[(kind, "neg")].text(),
                       row.worst(kind).text()]
         lines.append(cells)
-    return measure.text_table(columns, lines)
+
+    text = [measure.text_table(columns, lines), ""]
+    for kind in KINDS:
+        row = worst(rows, kind)
+        text.append(f"worst {kind}: {row.worst(kind).text()} at {row.corner.label}")
+    if signal_path:
+        text.append(f"model: non-quasi-static (rfmode=1) on {', '.join(signal_path)}, quasi-static elsewhere")
+    else:
+        text.append("model: quasi-static on every device")
+    return "\n".join(text)
 
 
 def default_jobs() -> int:
