@@ -13,11 +13,11 @@ Thresholds
 
 ``tiara-sizer threshold --design FILE`` measures two thresholds for each sign by bisection. The step threshold is the smallest held differential step at the source that is decided correctly within 20 ns. The burst threshold is the smallest 1 ns, 1.5 GHz burst that is decided correctly within 3 ns. In both cases the correct output must stay below VDD/2 and the other output above it until 50 ns after onset, as in the burst bench. Each probe is one ngspice run with the bench conditions (source, loads, a reset and 100 ns of settling), one run folder and one thread per run, under build/threshold.
 
-The bisection first probes a grid from 1 mV to 240 mV (1, 2, 4, 8, 16, 32, 64, 128 and 240 mV), so a response that is not monotonic in amplitude stops the measurement with an error, and then halves the bracket to 0.5 mV. A design that decides nothing at 240 mV prints "above 240 mV", one that decides at 1 mV prints "1 mV or less", and an output that is already low at onset prints "fires at idle". The table gives both signs and the worse of the two. ``--corner`` picks corners of signoff/pulse_detector.limits.toml and ``--sample N`` adds mismatch sample N at tt (mos_tt_mismatch with seed N, as signoff numbers its samples).
+The bisection first probes a grid from 1 mV to 960 mV (1, 2, 4, 8, 16, 32, 64, 128, 240, 360, 480, 720 and 960 mV) and then halves the bracket above the largest grid point that fails, to 0.5 mV. So the threshold is the amplitude from which every larger grid point is decided. A design that decides nothing at 960 mV prints "above 960 mV", one that decides at 1 mV prints "1 mV or less", and an output that is already low at onset prints "fires at idle". Where a grid point is decided and the next one up is not, the response is not monotonic, and the threshold carries that band with it (for example "above 960 mV, decided at 480 but not 720 mV"). The table gives both signs and the worse of the two, and below it the worst corner or sample of each kind. ``--corner`` picks corners of signoff/pulse_detector.limits.toml and ``--sample N`` adds mismatch sample N at tt (mos_tt_mismatch with seed N, as signoff numbers its samples). ``--nqs`` puts rfmode=1, the kit's non-quasi-static model, on the devices that the topology names as its signal path, in a copy of the netlist, and the table says which devices it marked.
 
-The non-monotonic case is not hypothetical. The reference latch below decides a positive burst of 480 mV at ff_cold but not one of 720 mV, because the larger burst pulls the latch node down fast enough to fall, and then the damping current lifts it back before the reset.
+Bands that are not monotonic are common above 240 mV. The reference latch below decides a positive burst of 600 mV at ff_cold in about 1 ns, but at 720 mV its output falls and rises above VDD/2 again within a nanosecond before it falls for good, because the burst's negative lobe lifts the falling latch node from 0.56 V back to 0.72 V for a moment (a probe at 720 mV on commit 5be1635). That is not a held decision, so it counts as a miss.
 
-tests/test_threshold.py checks the step threshold of the first cut at tt against a separate ngspice deck with a step source, 1 mV above and below it, and a burst threshold of the reference latch at ff_cold (bisected between 240 mV and 600 mV, because no design decides a burst inside the range) against the burst testbench at 1 mV above and below.
+tests/test_threshold.py checks the step threshold of the first cut at tt against a separate ngspice deck with a step source, 1 mV above and below it, and a burst threshold of the reference latch at ff_cold (bisected between 240 mV and 600 mV, below its band) against the burst testbench at 1 mV above and below, and the band's top at 720 mV against the same testbench.
 
 Hand budget at ss_hot
 ---------------------

@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from tiara_sizer import channel, design, measure, netlist, schematic, servo, threshold, trigger
+from tiara_sizer import channel, design, measure, netlist, schematic, servo, threshold, trigger, trip
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
 DEFAULT_LIMITS = "signoff/pulse_detector.limits.toml"
@@ -38,7 +38,8 @@ def main(argv=None) -> int:
              "build/threshold", print_thresholds),
             ("servo", "settling and reach of an offset servo on the schematic netlist", "build/servo", print_servo),
             ("trigger", "split a triggered latch's decision time into latch fall, trigger and output stage",
-             "build/trigger", print_trigger)):
+             "build/trigger", print_trigger),
+            ("trip", "the output stage's trip fall and a burst's latch excursion over it", "build/trip", print_trip)):
         corner_command = commands.add_parser(name, help=about)
         corner_command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
         corner_command.add_argument("--corner", action="append", help="corner name, repeated or with commas "
@@ -49,11 +50,11 @@ def main(argv=None) -> int:
         corner_command.add_argument("--work", default=default_work, help=f"run folders (default {default_work})")
         corner_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
                                     help="ngspice runs at once (default the cores less one)")
-        if name == "threshold":
+        if name in ("threshold", "trip"):
             corner_command.add_argument("--nqs", action="store_true",
                                         help="the kit's non-quasi-static model (rfmode=1) on the topology's "
                                              "signal-path devices")
-        if name == "trigger":
+        if name in ("trigger", "trip"):
             corner_command.add_argument("--amplitude", type=float, required=True,
                                         help="burst amplitude between INP and INN at the source, in mV")
         corner_command.set_defaults(run=run)
@@ -127,33 +128,29 @@ def select_corners(arguments) -> list:
     return corners
 
 
-def run_on_corners(arguments, command, measure_all, table, signal_path=()) -> int:
+def run_on_corners(arguments, command, measure_all, table) -> int:
     loaded = design.load(arguments.design)
     work = Path(arguments.work) / Path(arguments.design).stem
     try:
+        names = []
+        if getattr(arguments, "nqs", False):
+            names = [device.name for device in channel.signal_path(loaded)]
         corners = select_corners(arguments)
         target = netlist.write(loaded, work / "xschem", shown_path(arguments.design))
-        if signal_path:
-            target = netlist.with_rfmode(target, signal_path, target.with_name(f"{target.stem}_nqs.spice"))
+        if names:
+            target = netlist.with_rfmode(target, names, target.with_name(f"{target.stem}_nqs.spice"))
         runner = threshold.Runner(target, work)
         rows = measure_all(runner, corners, arguments.jobs)
-    except (OSError, netlist.NetlistError, threshold.ThresholdError) as error:
+        text = table(rows, names) if names else table(rows)
+    except (OSError, netlist.NetlistError, threshold.ThresholdError, channel.ChannelError) as error:
         print(f"tiara-sizer {command}: {error}", file=sys.stderr)
         return 1
-    print(table(rows))
+    print(text)
     return 0
 
 
 def print_thresholds(arguments) -> int:
-    if not arguments.nqs:
-        return run_on_corners(arguments, "threshold", threshold.measure_all, threshold.table)
-    try:
-        names = [device.name for device in channel.signal_path(design.load(arguments.design))]
-    except channel.ChannelError as error:
-        print(f"tiara-sizer threshold: {error}", file=sys.stderr)
-        return 1
-    return run_on_corners(arguments, "threshold", threshold.measure_all,
-                          lambda rows: threshold.table(rows, names), names)
+    return run_on_corners(arguments, "threshold", threshold.measure_all, threshold.table)
 
 
 def print_servo(arguments) -> int:
@@ -195,6 +192,22 @@ def print_trigger(arguments) -> int:
         return run_on_corners(arguments, "trigger", measure_all, trigger.table)
     except trigger.TriggerError as error:
         print(f"tiara-sizer trigger: {error}", file=sys.stderr)
+        return 1
+
+
+def print_trip(arguments) -> int:
+    if not arguments.amplitude > 0:
+        print(f"tiara-sizer trip: the amplitude must be positive, got {arguments.amplitude:g} mV", file=sys.stderr)
+        return 1
+    amplitude = arguments.amplitude * 1e-3
+
+    def measure_all(runner, corners, jobs):
+        return trip.measure_all(runner, corners, amplitude, jobs)
+
+    try:
+        return run_on_corners(arguments, "trip", measure_all, trip.table)
+    except trip.TripError as error:
+        print(f"tiara-sizer trip: {error}", file=sys.stderr)
         return 1
 
 

@@ -344,11 +344,14 @@ def table(rows, signal_path=()) -> str:
     for kind in KINDS:
         row = worst(rows, kind)
         text.append(f"worst {kind}: {row.worst(kind).text()} at {row.corner.label}")
-    if signal_path:
-        text.append(f"model: non-quasi-static (rfmode=1) on {', '.join(signal_path)}, quasi-static elsewhere")
-    else:
-        text.append("model: quasi-static on every device")
+    text.append(model_line(signal_path))
     return "\n".join(text)
+
+
+def model_line(signal_path) -> str:
+    if signal_path:
+        return f"model: non-quasi-static (rfmode=1) on {', '.join(signal_path)}, quasi-static elsewhere"
+    return "model: quasi-static on every device"
 
 
 def default_jobs() -> int:

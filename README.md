@@ -42,7 +42,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are pl
 
 `tiara-sizer channel --design FILE [--corner NAME]` holds the signal path of a design (the devices that its topology names) to the channel-length rule: at the device's idle bias in the design, the kit's non-quasi-static model (rfmode=1) must give the real part of the transadmittance at 1.5 GHz within 10% of the quasi-static model's, at ss_hot by default. `tiara-sizer trigger --design FILE --amplitude MV` splits the decision time of a triggered latch into the latch node's first 0.1 V of fall, the trigger and the output stage, in runs under build/trigger.
 
-The benches run on a study design's schematic with `signoff sim signoff/pulse_detector.toml burst --schematic -D schematic=build/study/NAME/pulse_detector.spice`. `tiara-sizer threshold --design FILE [--corner NAME] [--sample N]` bisects the smallest held step decided within 20 ns and the smallest 1 ns burst decided within 3 ns, for both signs, in ngspice runs of its own under build/threshold. `tiara-sizer servo --design FILE` measures an offset servo in runs under build/servo: how long the latch difference LP - LN takes to settle within 1 mV after EN rises and after a reset that follows a decision, the trim it holds at idle, and how far it can move INN while a DC current into INP pulls the latch off balance.
+The benches run on a study design's schematic with `signoff sim signoff/pulse_detector.toml burst --schematic -D schematic=build/study/NAME/pulse_detector.spice`. `tiara-sizer threshold --design FILE [--corner NAME] [--sample N] [--nqs]` bisects the smallest held step decided within 20 ns and the smallest 1 ns burst decided within 3 ns, for both signs, from 1 mV to 960 mV, in ngspice runs of its own under build/threshold. `--nqs` puts the kit's non-quasi-static model on the topology's signal path. `tiara-sizer trip --design FILE --amplitude MV [--nqs]` measures how far each latch node must fall from its idle level before its output passes VDD/2 (the trip fall, from a slow ramp of the forced node), and the latch excursion of a burst over that fall. `tiara-sizer servo --design FILE` measures an offset servo in runs under build/servo: how long the latch difference LP - LN takes to settle within 1 mV after EN rises and after a reset that follows a decision, the trim it holds at idle, and how far it can move INN while a DC current into INP pulls the latch off balance.
 
 The tools come with the machine: xschem, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. `make` installs the Python package and pytest with pip.
 
