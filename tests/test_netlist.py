@@ -84,6 +84,9 @@ def test_rfmode_marks_the_named_devices_and_leaves_the_rest(tmp_path, monkeypatc
     target = netlist.with_rfmode(source, names, tmp_path / "out" / "marked.spice")
 
     before, after = source.read_text().splitlines(), target.read_text().splitlines()
+    options = len(netlist.NQS_OPTIONS)
+    assert after[:options] == list(netlist.NQS_OPTIONS)
+    after = after[options:]
     assert len(before) == len(after)
     marked = [line for line in after if line.endswith(" rfmode=1")]
     assert sorted(line.split()[0] for line in marked) == sorted(f"XM{name}" for name in names)

@@ -358,7 +358,8 @@ def test_table_names_the_worst_corner_and_the_model():
             threshold_row("ss_hot", Threshold("found", 50e-3), Threshold("found", 602.3e-3))]
     lines = threshold.table(rows, ("input_p", "input_n")).splitlines()
     assert lines[-3:] == ["worst step: 60.0 mV at tt", "worst burst: 602.3 mV at ss_hot",
-                          "model: non-quasi-static (rfmode=1) on input_p, input_n, quasi-static elsewhere"]
+                          "model: non-quasi-static (rfmode=1) on input_p, input_n, quasi-static elsewhere "
+                          "(.option reltol=1e-4)"]
 
 
 # the first cut at tt, and a second simulation of its step threshold

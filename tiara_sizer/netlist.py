@@ -57,6 +57,9 @@ def write(design: Design, out_dir, source: str, pdk_root=None) -> Path:
     return target
 
 
+NQS_OPTIONS = ("* copy with the kit's non-quasi-static model on the signal path", ".option reltol=1e-4")
+
+
 def with_rfmode(source, names, target) -> Path:
     """Copy a netlist with rfmode=1 (the kit's non-quasi-static model) on the named devices."""
     names = list(names)
@@ -79,6 +82,9 @@ def with_rfmode(source, names, target) -> Path:
             raise NetlistError(f"{source}: XM{name} runs on to a continuation line")
         lines[found[0]] = f"{line} rfmode=1"
 
+    # The non-quasi-static model stopped a triggered latch at its regeneration with "timestep
+    # too small" at the default reltol of 1e-3, so these runs take a tighter one.
+    lines = [*NQS_OPTIONS, *lines]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
     return target

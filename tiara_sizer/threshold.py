@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tiara_sizer import burst, design, measure
+from tiara_sizer import burst, design, measure, netlist
 
 LOWEST = 1e-3
 HIGHEST = 960e-3
@@ -350,7 +350,8 @@ def table(rows, signal_path=()) -> str:
 
 def model_line(signal_path) -> str:
     if signal_path:
-        return f"model: non-quasi-static (rfmode=1) on {', '.join(signal_path)}, quasi-static elsewhere"
+        options = " ".join(line for line in netlist.NQS_OPTIONS if line.startswith(".option"))
+        return f"model: non-quasi-static (rfmode=1) on {', '.join(signal_path)}, quasi-static elsewhere ({options})"
     return "model: quasi-static on every device"
 
 
