@@ -54,9 +54,7 @@ class Row:
 def _transient(stop, table):
     return [
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *threshold.RUN_SETTINGS,
         f"tran 0.5n {stop:g}",
         f"wrdata {table} {' '.join(VECTORS)}",
         ".endc",
@@ -119,9 +117,7 @@ def range_deck(corner: Corner, netlist: Path, models: Path) -> str:
         *threshold.BENCH,
         "",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *threshold.RUN_SETTINGS,
         f"dc Itest {-SWEEP:g} {SWEEP:g} {SWEEP_STEP:g}",
         f"wrdata range.txt {' '.join(RANGE_VECTORS)}",
         ".endc",

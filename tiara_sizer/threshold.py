@@ -48,6 +48,9 @@ BENCH = (
     "Cloadn outn 0 5f",
 )
 
+# one thread a run, and wrdata with enough digits that the short steps of a tight reltol stay apart
+RUN_SETTINGS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12")
+
 PASSED = "decided"
 IDLE_FIRE = "an output was already low at onset"
 
@@ -214,9 +217,7 @@ def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str,
         *BENCH,
         "",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *RUN_SETTINGS,
         f"tran 100p {stop:g}",
         f"wrdata probe.txt {' '.join(vectors)}",
         ".endc",
