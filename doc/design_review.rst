@@ -97,7 +97,7 @@ Second round
      - Counting met rows ranks an attempt that never decides above one that decides in 3.4 ns at 2.05 uA.
      - high
      - Attempts are ranked by their 1 ns burst threshold at the worst corner and sample, ties by the decision time at 30 mV.
-     - The study's choice table.
+     - The choice table of the topology study, with the worst corner and sample of each design from ``tiara-sizer threshold`` (tests/test_threshold.py: test_worst_row_in_both_orders).
    * - 15
      - 0.5 fF of RSTB into LP against 0.3 fF into LN puts 66 aC of differential charge on a free latch at every reset, as much as the burst's lobe.
      - high
@@ -187,7 +187,7 @@ After attempts 1 and 2 of the topology study decided no 1 ns burst up to 240 mV,
      - At ss_hot attempts 1 and 2 give no held decision at any amplitude, so they stay tied above the threshold grid, and the pending rows' figures are not thresholds.
      - medium
      - The grid is extended to 960 mV for the ranking, ties go to the latch excursion at 30 mV over the output stage's trip fall, and the pending rows print their own figures with the burst threshold beside them.
-     - Comes with the study's choice (the threshold command's extended grid and the choice table).
+     - The threshold command's grid to 960 mV with its bands (tests/test_threshold.py: test_a_band_that_is_not_monotonic_is_recorded_and_the_bisection_goes_on_above_it and test_burst_threshold_and_band_against_the_burst_bench), ``tiara-sizer trip`` for the tie-break (tests/test_trip.py), the choice table of the topology study, and the pending rows of polarity and decision time.
 
 Channel length and the quasi-static model
 -----------------------------------------
@@ -207,4 +207,4 @@ Found by an AC run of single devices with the kit's quasi-static and non-quasi-s
      - The 2 um input pairs of the first cut and of attempts 1 and 2 keep about a tenth of their quasi-static transadmittance at 1.5 GHz at tt, and sign-off simulates the extracted netlist quasi-statically, so every figure of a long pair is optimistic.
      - high
      - Every device that the burst drives before the decision is short enough that both models agree within 10% in the real part of the transadmittance at 1.5 GHz, at its own idle bias and at ss_hot.
-     - tests/test_channel.py: test_the_signal_path_meets_the_rule_at_ss_hot (attempt 3 passes, the first cut and attempts 1 and 2 stand as listed misses), test_a_short_channel_passes_and_a_longer_one_fails and test_quasi_static_y21_against_the_gm_of_an_operating_point. The command is ``tiara-sizer channel``.
+     - tests/test_channel.py: test_the_signal_path_meets_the_rule_at_ss_hot (attempt 3 passes, the first cut and attempts 1 and 2 stand as listed misses), test_a_short_channel_passes_and_a_longer_one_fails and test_quasi_static_y21_against_the_gm_of_an_operating_point. The command is ``tiara-sizer channel``. The study's choice ranks the attempts with ``tiara-sizer threshold --nqs`` (tests/test_threshold.py: test_nqs_runs_the_marked_netlist, tests/test_netlist.py: test_rfmode_marks_the_named_devices_and_leaves_the_rest).

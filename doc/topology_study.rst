@@ -1,7 +1,7 @@
 Topology study
 ==============
 
-The first cut decides no 30 mV burst, so the detector's topology is chosen by comparing three attempts on measured figures. Every attempt keeps the cell name pulse_detector, its ports and the bench conditions, so every testbench runs on each of them. Each attempt is a design file under designs/study/ that names its topology, and tiara_sizer/topology.py holds the connectivity of every topology by name. designs/pulse_detector.toml stays the first cut until the study has chosen.
+The first cut decides no 30 mV burst, so the detector's topology is chosen by comparing three attempts on measured figures. Every attempt keeps the cell name pulse_detector, its ports and the bench conditions, so every testbench runs on each of them. Each attempt is a design file under designs/study/ that names its topology, and tiara_sizer/topology.py holds the connectivity of every topology by name. The study chose attempt 3 (below, under "The choice"). designs/pulse_detector.toml is still the first cut, and it becomes the chosen attempt together with that attempt's layout.
 
 An attempt is netlisted with ``make study`` (into build/study/NAME) and simulated with the sign-off configuration pointed at it::
 
@@ -303,7 +303,7 @@ sf_hot     141.1, 145.1 mV  542.3 mV         none          1.88 mV         0.733
 fs_cold    91.8, 102.5 mV   375.9 mV         none          3.40 mV         0.867    0
 =========  ===============  ===============  ============  ==============  =======  ==========
 
-Idle currents are in uA. Both signs gave the same thresholds at every corner, and the table gives the worse. Idle fires count the outputs low when each burst starts (burst bench) and the fires in the 200 ns after EN rises (enable bench). The threshold command itself prints "above 240 mV" for every burst threshold of attempt 3, as it does for attempts 1 and 2, and the thresholds of attempts 1 and 2 above 240 mV were never bisected.
+Idle currents are in uA. Both signs gave the same thresholds at every corner, and the table gives the worse. Idle fires count the outputs low when each burst starts (burst bench) and the fires in the 200 ns after EN rises (enable bench). The threshold command of that commit stopped at 240 mV, so these burst thresholds come from the script above. The choice below measures every attempt with the command's grid to 960 mV.
 
 In the ten mismatch samples at tt the worse step threshold spans 94.2 mV to 150.3 mV and the worse burst threshold 425.6 mV to 488.4 mV (sample 4). No sample fires at idle, none decides a 30 mV burst, and the idle current spans 0.62 uA to 1.01 uA.
 
@@ -343,3 +343,70 @@ What it shows
 ~~~~~~~~~~~~~
 
 Separating the trigger from the hold gives the study its first design that decides a 1 ns burst within 3 ns at every corner and in every sample, with the idle current inside the limit (1.58 uA at ff_hot) and no fire in 2 us, and with a signal path that the quasi-static extraction can be trusted on. It does so far from 30 mV. Its worst burst threshold is 602.3 mV at ss_hot, where the pair's shot noise would allow 8.4 sigma at 27 mV on an ideal first-order node (9.3 sigma at 30 mV with gm/ID 21 /V), so attempt 3 sits about 22 times above the bound. The latch moves its nodes by only 1.8 mV to 3.8 mV for a 30 mV burst, because its damping ratio of about 3.9 keeps the nodes within about 20 mV of VDD, where the trigger PMOS needs about 0.3 V of fall. Lower ratios fire in mismatch, and the ratio cannot be lowered without an offset cancellation that this attempt does not have.
+
+The choice
+----------
+
+The four designs are ranked by their 1 ns burst threshold with the kit's non-quasi-static model on the signal path (``tiara-sizer threshold --nqs``), at the worst of the seven corners and samples 1 to 10. Ties go to the shorter decision time at 30 mV, and then to the larger latch excursion at 30 mV over the output stage's trip fall, taken at the corner where that ratio is least (``tiara-sizer trip --nqs --amplitude 30``). The trip fall is how far a latch node must fall from its idle level before its output passes VDD/2. The trip command reads it from a 2 us ramp of the node, forced from its idle level to 0 V after the reset and the settling, so for attempt 3 it includes the trigger PMOS and its sink. Every design has the same four devices on its signal path (the input pair and the cross-coupled NMOS). The netlist copy with rfmode=1 on them also sets reltol to 1e-4, because at the default the non-quasi-static model stopped attempt 3 at its regeneration with "timestep too small".
+
+The runs were made on commits 8f49767 to 1ffa64f, with the designs unchanged. The decks of those commits differ only in the reltol of the non-quasi-static copy (from d65edfa) and in the twelve digits that wrdata writes (from 1ffa64f, after the reference latch's non-quasi-static run in sample 7 wrote two time points that read as equal).
+
+- ``tiara-sizer threshold --design FILE`` with and without ``--nqs``, at the seven corners and samples 1 to 10, for tests/cases/first_cut.toml and the three study designs.
+- ``tiara-sizer trip --amplitude 30 --design FILE`` with and without ``--nqs``, at the seven corners.
+- ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10`` on each design's netlist.
+
+=====  ==========  =====================  ===========  =========================  =====================
+Rank   Design      Burst threshold,       Decision at  Least excursion over trip  Burst threshold,
+                   non-quasi-static,      30 mV        fall, non-quasi-static     quasi-static, worst
+                   worst                                                          
+=====  ==========  =====================  ===========  =========================  =====================
+1      attempt 3   623.4 mV (ss_hot)      none         0.0045 (ss_cold)           602.3 mV (ss_hot)
+2      attempt 1   above 960 mV           none         0.0046 (ss_hot)            above 960 mV
+3      first cut   above 960 mV (ss_hot)  none         0.0031 (ss_cold)           fires at idle
+                                                                                  (sample 7)
+4      attempt 2   fires at idle          none         fires at idle (ff_cold)    fires at idle
+                   (ff_cold)                                                      (ff_cold)
+=====  ==========  =====================  ===========  =========================  =====================
+
+The burst thresholds (worse sign) at each corner, non-quasi-static first and quasi-static in brackets:
+
+==========  =========================  =========================  =========================  ===================
+Corner      First cut                  Attempt 1                  Attempt 2                  Attempt 3
+==========  =========================  =========================  =========================  ===================
+tt          747.2 (633.7) mV           above 960 mV               above 960 mV               461.2 (445.8) mV
+ss_hot      above 960 (868.6) mV       above 960 mV               above 960 mV               623.4 (602.3) mV
+ss_cold     685.8 (585.5) mV           above 960 mV               above 960 mV               436.9 (420.0) mV
+ff_hot      839.1 (697.0) mV           above 960 mV               above 960 mV               488.0 (474.8) mV
+ff_cold     553.1 (477.2) mV           460.8 (725.2) mV           fires at idle              359.5 (346.9) mV
+sf_hot      951.6 (781.4) mV           above 960 mV               above 960 mV               558.3 (542.3) mV
+fs_cold     606.1 (522.2) mV           above 960 mV               above 960 mV               390.9 (375.9) mV
+samples     749.1 to 782.3 (637.5 to   above 960 mV but 959.1     above 960 mV but 943.6     436.4 to 508.6
+            682.5, 7 fires at idle)    (3 at 905.6, 6 at 959.1)   (3 at 893.4, 6 at 947.8)   (425.6 to 488.4)
+==========  =========================  =========================  =========================  ===================
+
+Attempt 1's quasi-static threshold at ff_cold carries a band: it decides at 480 mV but not at 720 mV, and from 725.2 mV on again. With the non-quasi-static pair the band is gone. Its sample 6 decides at 959.1 mV with both models, and samples 3 and 9 decide one sign only (931.9 mV and 745.8 mV non-quasi-static).
+
+The rows that the schematic runs measure, from the benches at the seven corners and in samples 1 to 10 on the quasi-static netlist:
+
+==========  ==================  ==================  ================  ============  =============  =================
+Design      Idle current,       Idle current,       Polarity and      enable_fires  Enable         enable_clear
+            corners             samples             decision at                     decision
+                                                    30 mV                                          
+==========  ==================  ==================  ================  ============  =============  =================
+first cut   0.715 to 1.714 uA   0.772 to 2.020 uA   none decided,     0, and 1 in   none decided,  nothing to clear
+                                                    20 ns             a sample      20 ns
+attempt 1   0.705 to 1.771 uA   0.917 to 1.094 uA   none decided,     0             none decided,  nothing to clear
+                                                    20 ns                           20 ns
+attempt 2   0.772 to 2.011 uA   0.904 to 1.369 uA   none decided,     1 (ff_cold)   none decided,  nothing to clear
+                                                    20 ns                           20 ns
+attempt 3   0.487 to 1.582 uA   0.618 to 1.005 uA   none decided,     0             none decided,  nothing to clear
+                                                    20 ns                           20 ns
+==========  ==================  ==================  ================  ============  =============  =================
+
+Attempt 2 misses the idle limit at ff_hot (2.011 uA) and the first cut in one sample (2.020 uA, with both outputs high). The benches were also run on the non-quasi-static copies. There the EN edge of the enable bench stopped ngspice with "timestep too small" at two or three corners for attempts 1, 2 and 3, and at the start of two samples' burst runs for attempt 3, even at reltol 1e-4, so those runs are not used. The threshold and trip runs, whose decks have no EN edge, all finished.
+
+So attempt 3, designs/study/triggered_latch.toml, is the first of the ranking and becomes the detector. It is the only design with a finite burst threshold at every corner and in every sample on both models, and its short signal path loses only 3.5% to the non-quasi-static model at ss_hot (602.3 mV to 623.4 mV), as the channel rule's ratios of 0.973 and 0.984 predict. The three designs with 2 um pairs lose much more. Their latch excursions at 30 mV fall to 0.25 to 0.67 of the quasi-static figure over the corners (attempt 1 at tt from 9.59 mV to 3.20 mV, the first cut from 1.95 mV to 1.21 mV), while attempt 3's stay within 0.98 to 1.05 of it, so attempt 1's fourfold lead in excursion over attempt 3 at tt shrinks to 3.20 mV against 2.57 mV, and the first cut's burst threshold at ss_hot moves from 868.6 mV to above 960 mV. Attempt 1 and the first cut tie above 960 mV with no decision at 30 mV, and attempt 1 ranks second on its excursion ratio of 0.0046 at ss_hot against the first cut's 0.0031 at ss_cold. Attempt 2 fires at idle at ff_cold and ranks last.
+
+No attempt decides a 30 mV burst within 3 ns, so the polarity and decision rows stay open, and the study is the record of the three attempts. At ss_hot attempt 3's threshold of 623.4 mV is 23 times the 27 mV at which the pair's shot noise allows 8.4 sigma on an ideal first-order node. The gap is the one that attempt 3's budget foresaw: the damping ratio that holds idle in mismatch keeps the latch nodes within about 20 mV of VDD, where the trigger needs about 0.3 V of fall (0.275 V at ss_hot in the trip runs).
+
+In mismatch the non-quasi-static runs are not the same samples as the quasi-static ones. A device with rfmode=1 draws other values of the kit's mismatch parameters under the same seed, while the devices around it keep theirs (an operating point of three devices at seed 7 with rfmode 0 and 1 on the middle one, plain ngspice, not kept). The ten samples of each model are therefore two draws of the same distribution. The first cut's quasi-static sample 7, which fires at idle, is one sample that the non-quasi-static draw does not contain.
