@@ -6,7 +6,7 @@ tiara-sizer sizes low-power pulse detectors on IHP SG13G2 (sg13_lv_nmos and sg13
 
 The detector is a regenerative latch that is held just short of regeneration. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains. A cross-coupled PMOS pair closes the latch, and two damping PMOS, biased from IBIAS, keep both latch nodes (LP and LN) near VDD while no signal is present. A burst raises the pair current, the loop gain passes one, and the polarity of the burst decides which latch node falls. Each latch node drives a PMOS trip device with a mirrored load, which trips about 0.1 to 0.2 V below the node's idle level, and an inverter buffers it to a CMOS output. RST pulls both latch nodes back to VDD.
 
-This first cut holds its idle current at every corner but decides no 30 mV burst (doc/pulse_detector.rst gives its measured results and why it misses). A study of three topologies replaces it (doc/topology_study.rst): the reference latch at its best, the same latch with an offset servo, and a burst-triggered latch. Each attempt is a design file under designs/study/ that names its topology, and tiara_sizer/topology.py keeps every topology's connectivity by name. The study chose the burst-triggered latch (designs/study/triggered_latch.toml), which decides a 1 ns burst within 3 ns from 623.4 mV at ss_hot and no 30 mV burst, and which becomes the detector together with its layout.
+This first cut holds its idle current at every corner but decides no 30 mV burst (doc/pulse_detector.rst gives its measured results and why it misses). A study of three topologies replaces it (doc/topology_study.rst): the reference latch at its best, the same latch with an offset servo, and a burst-triggered latch. Each attempt is a design file under designs/study/ that names its topology, and tiara_sizer/topology.py keeps every topology's connectivity by name. The study chose the burst-triggered latch (designs/study/triggered_latch.toml), which decides a 1 ns burst within 3 ns from 623.4 mV at ss_hot with its signal path non-quasi-static (the runs of "The choice" in doc/topology_study.rst) and no 30 mV burst, and which becomes the detector together with its layout.
 
 | Port | Direction | Description |
 |---|---|---|
