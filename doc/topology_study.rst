@@ -347,7 +347,7 @@ Separating the trigger from the hold gives the study its first design that decid
 The choice
 ----------
 
-The four designs are ranked by their 1 ns burst threshold with the kit's non-quasi-static model on the signal path (``tiara-sizer threshold --nqs``), at the worst of the seven corners and samples 1 to 10. Ties go to the shorter decision time at 30 mV, and then to the larger latch excursion at 30 mV over the output stage's trip fall, taken at the corner where that ratio is least (``tiara-sizer trip --nqs --amplitude 30``). The trip fall is how far a latch node must fall from its idle level before its output passes VDD/2. The trip command reads it from a 2 us ramp of the node, forced from its idle level to 0 V after the reset and the settling, so for attempt 3 it includes the trigger PMOS and its sink. Every design has the same four devices on its signal path (the input pair and the cross-coupled NMOS). The netlist copy with rfmode=1 on them also sets reltol to 1e-4, because at the default the non-quasi-static model stopped attempt 3 at its regeneration with "timestep too small".
+The four designs are ranked by their 1 ns burst threshold with the kit's non-quasi-static model on the signal path (``tiara-sizer threshold --nqs``), at the worst of the seven corners and samples 1 to 10. Ties go to the shorter decision time at 30 mV, and then to the larger latch excursion at 30 mV over the output stage's trip fall, taken at the corner where that ratio is least (``tiara-sizer trip --nqs --amplitude 30``). The trip fall is how far a latch node must fall from its idle level before its output passes VDD/2. The trip command reads it from a 2 us ramp of the node, forced from its idle level to 0 V after the reset and the settling, so for attempt 3 it includes the trigger PMOS and its sink. tests/test_trip.py holds the trip level of attempt 1 at tt, on both sides, within 5 mV of a DC sweep of its two output inverters alone. Every design has the same four devices on its signal path (the input pair and the cross-coupled NMOS). The netlist copy with rfmode=1 on them also sets reltol to 1e-4, because at the default the non-quasi-static model stopped attempt 3 at its regeneration with "timestep too small".
 
 The runs were made on commits 8f49767 to 1ffa64f, with the designs unchanged. The decks of those commits differ only in the reltol of the non-quasi-static copy (from d65edfa) and in the twelve digits that wrdata writes (from 1ffa64f, after the reference latch's non-quasi-static run in sample 7 wrote two time points that read as equal).
 

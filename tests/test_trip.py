@@ -64,9 +64,11 @@ def test_a_short_ramp_is_refused(tmp_path):
         trip.read_ramp(ramp_run(tmp_path, end=STOP - 100e-9), "pos", 1.15, SUPPLY)
 
 
-def test_a_trip_above_the_idle_level_is_refused(tmp_path):
+def test_a_trip_just_below_the_idle_level_passes_and_just_above_is_refused(tmp_path):
+    ramp_run(tmp_path, level=0.62)
+    assert trip.read_ramp(tmp_path, "pos", 0.625, SUPPLY) == pytest.approx(0.62, abs=1e-3)
     with pytest.raises(trip.TripError, match="at or above the node's idle level"):
-        trip.read_ramp(ramp_run(tmp_path, level=0.62), "pos", 0.60, SUPPLY)
+        trip.read_ramp(tmp_path, "pos", 0.615, SUPPLY)
 
 
 def test_a_missing_or_garbled_ramp_is_refused(tmp_path):
