@@ -79,6 +79,29 @@ def test_a_missing_or_garbled_ramp_is_refused(tmp_path):
         trip.read_ramp(tmp_path, "pos", 1.15, SUPPLY)
 
 
+# the burst run
+
+def burst_run(folder, end):
+    time = np.arange(0, end + 0.5e-9, 25e-12)
+    steady = np.full_like(time, SUPPLY)
+    table = np.column_stack([time, steady, steady, np.full_like(time, 1.15), np.full_like(time, 1.15)])
+    np.savetxt(folder / "probe.txt", table, fmt="%.9e", header=" ".join(["time", *threshold.VECTORS]), comments="")
+    return folder
+
+
+def test_a_burst_run_gives_its_decision_and_idle_level(tmp_path):
+    found, idle = trip.read_burst(burst_run(tmp_path, threshold.ONSET + threshold.HOLD), "neg", SUPPLY)
+    assert (found.polarity_ok, found.reason) == (False, "no decision in the window")
+    assert idle == pytest.approx(1.15)
+
+
+def test_a_short_or_missing_burst_run_is_refused(tmp_path):
+    with pytest.raises(trip.TripError, match="cannot read"):
+        trip.read_burst(tmp_path, "pos", SUPPLY)
+    with pytest.raises(trip.TripError, match="before"):
+        trip.read_burst(burst_run(tmp_path, threshold.ONSET + 30e-9), "pos", SUPPLY)
+
+
 # ratio and the least of them
 
 def decision(excursion_mv, reason="no decision in the window"):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from tiara_sizer import measure, netlist, threshold, topology
 from tiara_sizer.design import Design, Device
-from tiara_sizer.threshold import EDGE, PULSE, SETTLE, Corner
+from tiara_sizer.threshold import SETTLE, Corner
 
 FREQUENCY = 1.5e9
 
@@ -109,12 +109,7 @@ def bias_deck(corner: Corner, netlist_path: Path, models: Path, vectors) -> str:
     # a transient from reset rather than .op, because the latch has more than one DC solution
     lines = [
         *threshold.preamble(f"channel rule bias, idle and enabled, at {corner.label}", corner, netlist_path, models),
-        "Ven en 0 {vdd}",
-        f"Vrst rst 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PULSE:g} 1)",
-        "",
-        "Vsp sp 0 0",
-        "Vsn sn 0 0",
-        *threshold.BENCH,
+        *threshold.IDLE,
         "",
         ".control",
         *threshold.RUN_SETTINGS,

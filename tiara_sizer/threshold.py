@@ -48,6 +48,15 @@ BENCH = (
     "Cloadn outn 0 5f",
 )
 
+# enabled, one reset at the start and no input: the idle detector in its bench
+IDLE = (
+    "Ven en 0 {vdd}",
+    f"Vrst rst 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PULSE:g} 1)",
+    "Vsp sp 0 0",
+    "Vsn sn 0 0",
+    *BENCH,
+)
+
 # one thread a run, and wrdata with enough digits that the short steps of a tight reltol stay apart
 RUN_SETTINGS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12")
 
@@ -226,11 +235,17 @@ def deck_text(corner: Corner, netlist: Path, models: Path, kind: str, sign: str,
     return "\n".join(lines) + "\n"
 
 
-def read_outcome(folder, kind: str, sign: str, vdd: float) -> Outcome:
-    waves = measure.read_waveforms(Path(folder) / "probe.txt", VECTORS)
+def read_probe(folder, vectors=VECTORS) -> measure.Waveforms:
+    """A probe's waveforms, refused when the run stops before the end of its hold."""
+    waves = measure.read_waveforms(Path(folder) / "probe.txt", vectors)
     stop = ONSET + HOLD
     if waves.time[-1] < stop * (1 - 1e-6):
         raise ThresholdError(f"{folder}: the run ends at {waves.time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    return waves
+
+
+def read_outcome(folder, kind: str, sign: str, vdd: float) -> Outcome:
+    waves = read_probe(folder)
     decision = measure.decide(waves, sign, ONSET, WINDOW, vdd, waves.time[-1], "end of the run")
     if decision.reason == IDLE_FIRE:
         return Outcome(False, IDLE_FIRE, decision.decision_ns)

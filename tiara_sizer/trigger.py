@@ -2,7 +2,6 @@
 
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 from tiara_sizer import measure, threshold
 
@@ -66,12 +65,9 @@ def split(waves, sign: str, trigger_nodes, onset: float, window: float, supply: 
 
 def read_split(folder, sign: str, trigger_nodes, vdd: float) -> Split:
     try:
-        waves = measure.read_waveforms(Path(folder) / "probe.txt", vectors(trigger_nodes))
-    except measure.MeasureError as error:
+        waves = threshold.read_probe(folder, vectors(trigger_nodes))
+    except (measure.MeasureError, threshold.ThresholdError) as error:
         raise TriggerError(str(error)) from None
-    stop = threshold.ONSET + threshold.HOLD
-    if waves.time[-1] < stop * (1 - 1e-6):
-        raise TriggerError(f"{folder}: the run ends at {waves.time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     try:
         return split(waves, sign, trigger_nodes, threshold.ONSET, threshold.WINDOW, vdd, waves.time[-1])
     except measure.MeasureError as error:

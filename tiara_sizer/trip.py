@@ -25,11 +25,7 @@ def ramp_deck(corner: threshold.Corner, netlist: Path, models: Path, sign: str, 
     settle = threshold.SETTLE
     lines = [
         *threshold.preamble(f"trip ramp of {node} at {corner.label}", corner, netlist, models),
-        "Ven en 0 {vdd}",
-        f"Vrst rst 0 pulse(0 {{vdd}} 0 {threshold.EDGE:g} {threshold.EDGE:g} {threshold.PULSE:g} 1)",
-        "Vsp sp 0 0",
-        "Vsn sn 0 0",
-        *threshold.BENCH,
+        *threshold.IDLE,
         "",
         f"Vforce xdut.{node} 0 pwl(0 {idle:.6g} {settle:g} {idle:.6g} {settle + RAMP:g} 0)",
         ".control",
@@ -83,13 +79,10 @@ class Side:
 def read_burst(folder, sign: str, vdd: float) -> tuple:
     """The burst's decision, and the idle level of the node that falls for its sign."""
     try:
-        waves = measure.read_waveforms(Path(folder) / "probe.txt", threshold.VECTORS)
-        stop = threshold.ONSET + threshold.HOLD
-        if waves.time[-1] < stop * (1 - 1e-6):
-            raise TripError(f"{folder}: the run ends at {waves.time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+        waves = threshold.read_probe(folder)
         decision = measure.decide(waves, sign, threshold.ONSET, threshold.WINDOW, vdd, waves.time[-1],
                                   "end of the run")
-    except measure.MeasureError as error:
+    except (measure.MeasureError, threshold.ThresholdError) as error:
         raise TripError(str(error)) from None
     node, _ = SIDES[sign]
     return decision, waves.at(f"v(xdut.{node})", threshold.ONSET)
