@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from support import FIRST_CUT, DESIGN, STUDY, design_text, write_design
+from support import FIRST_CUT, DESIGN, REPO, STUDY, design_text, write_design
 from tiara_sizer import design, topology
 
 
@@ -12,9 +12,10 @@ def test_reads_the_pulse_detector():
     assert loaded.cell == "pulse_detector"
     assert loaded.ibias_na == 100.0
     assert loaded.path == DESIGN
-    assert list(loaded.devices) == [connection.name for connection in topology.FIRST_CUT.devices]
+    assert loaded.topology is topology.TRIGGERED_LATCH
+    assert list(loaded.devices) == [connection.name for connection in topology.TRIGGERED_LATCH.devices]
 
-    for connection in topology.FIRST_CUT.devices:
+    for connection in topology.TRIGGERED_LATCH.devices:
         device = loaded.devices[connection.name]
         assert (device.name, device.kind, device.drain, device.gate, device.source, device.bulk) == (
             connection.name, connection.kind, connection.drain, connection.gate, connection.source, connection.bulk
@@ -24,6 +25,16 @@ def test_reads_the_pulse_detector():
     pair = design.load(FIRST_CUT).devices["input_p"]
     assert (pair.w, pair.l, pair.fingers, pair.multiplier) == (4.0, 2.0, 4, 1)
     assert pair.finger_w == 1.0
+
+
+def test_the_detector_is_the_chosen_attempt_with_its_switch_split_for_the_layout():
+    chosen = design.load(REPO / "designs" / "study" / "triggered_latch.toml").devices
+    detector = design.load(DESIGN).devices
+    assert detector.keys() == chosen.keys()
+    changed = {name for name in detector if detector[name] != chosen[name]}
+    assert changed == {"boost_switch"}
+    switch = detector["boost_switch"]
+    assert (switch.w, switch.fingers, switch.finger_w) == (1.2, 2, detector["boost_p"].finger_w)
 
 
 @pytest.mark.parametrize("path", STUDY, ids=[path.stem for path in STUDY])

@@ -58,7 +58,7 @@ def test_every_device_once_with_its_sizes(tmp_path):
 
     records = DEVICE_RECORD.findall(sheet)
     assert sorted(record[3] for record in records) == sorted(loaded.devices)
-    assert sheet.count("sg13g2_pr/sg13_lv_") == len(topology.FIRST_CUT.devices)
+    assert sheet.count("sg13g2_pr/sg13_lv_") == len(loaded.topology.devices)
 
     for symbol, _, _, name, l, w, ng, m, model in records:
         device = loaded.devices[name]
@@ -88,11 +88,12 @@ def test_every_pin_carries_its_net(tmp_path):
     sheet, _ = written(tmp_path)
     labels = {name: net for _, _, name, net in LABEL_RECORD.findall(sheet)}
 
-    for connection in topology.FIRST_CUT.devices:
+    connections = design.load(DESIGN).topology.devices
+    for connection in connections:
         for pin, net in (("d", connection.drain), ("g", connection.gate),
                          ("s", connection.source), ("b", connection.bulk)):
             assert labels[f"l_{connection.name}_{pin}"] == net
-    assert len(labels) == 4 * len(topology.FIRST_CUT.devices)
+    assert len(labels) == 4 * len(connections)
 
 
 def test_port_order_and_directions(tmp_path):
