@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from tiara_sizer import channel, design, measure, netlist, schematic, servo, threshold, trigger, trip
+from tiara_sizer import channel, design, measure, netlist, parasitics, schematic, servo, threshold, trigger, trip
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
 DEFAULT_LIMITS = "signoff/pulse_detector.limits.toml"
@@ -54,6 +54,9 @@ def main(argv=None) -> int:
             corner_command.add_argument("--nqs", action="store_true",
                                         help="the kit's non-quasi-static model (rfmode=1) on the topology's "
                                              "signal-path devices")
+        if name == "threshold":
+            corner_command.add_argument("--netlist", help="simulate this netlist of the cell instead of the design's "
+                                        "schematic, for example the extracted one that the sign-off run leaves")
         if name in ("trigger", "trip"):
             corner_command.add_argument("--amplitude", type=float, required=True,
                                         help="burst amplitude between INP and INN at the source, in mV")
@@ -69,6 +72,14 @@ def main(argv=None) -> int:
     channel_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
                                  help="ngspice runs at once (default the cores less one)")
     channel_command.set_defaults(run=print_channel)
+
+    parasitics_command = commands.add_parser("parasitics", help="wiring capacitance of the extracted netlist by net "
+                                             "and by pair, optionally held to the wiring budgets")
+    parasitics_command.add_argument("--netlist", default=parasitics.DEFAULT_NETLIST,
+                                    help=f"extracted netlist (default {parasitics.DEFAULT_NETLIST})")
+    parasitics_command.add_argument("--check", action="store_true",
+                                    help="hold the figures to the wiring budgets and exit 1 on a miss")
+    parasitics_command.set_defaults(run=print_parasitics)
 
     arguments = parser.parse_args(argv)
 
@@ -136,7 +147,11 @@ def run_on_corners(arguments, command, measure_all, table) -> int:
         if getattr(arguments, "nqs", False):
             names = [device.name for device in channel.signal_path(loaded)]
         corners = select_corners(arguments)
-        target = netlist.write(loaded, work / "xschem", shown_path(arguments.design))
+        given = getattr(arguments, "netlist", None)
+        if given and names:
+            raise threshold.ThresholdError("--nqs marks devices by their schematic names, so it needs the "
+                                           "schematic netlist, not --netlist")
+        target = Path(given) if given else netlist.write(loaded, work / "xschem", shown_path(arguments.design))
         if names:
             target = netlist.with_rfmode(target, names, target.with_name(f"{target.stem}_nqs.spice"))
         runner = threshold.Runner(target, work)
@@ -225,6 +240,21 @@ def write_layout(design_path: str, out_path: str) -> int:
         return 1
     print(f"{target} ({box.width():.2f} um x {box.height():.2f} um)")
     return 0
+
+
+def print_parasitics(arguments) -> int:
+    try:
+        wiring = parasitics.read(arguments.netlist)
+        print(parasitics.tables(wiring))
+        if not arguments.check:
+            return 0
+        items = parasitics.check(wiring)
+    except parasitics.ParasiticsError as error:
+        print(f"tiara-sizer parasitics: {error}", file=sys.stderr)
+        return 2
+    print()
+    print(parasitics.summary(items))
+    return 0 if all(item.held for item in items) else 1
 
 
 BENCH_FIGURES = {"burst": measure.burst_figures, "enable": measure.enable_figures}
