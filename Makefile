@@ -8,7 +8,7 @@ DESIGN := designs/$(CELL).toml
 NETLIST_DIR := build/xschem
 STUDY := $(sort $(wildcard designs/study/*.toml))
 
-.PHONY: all setup schematic netlist study layout test
+.PHONY: all setup schematic netlist study layout picture test
 
 all: setup netlist study layout
 
@@ -38,6 +38,10 @@ study: setup
 
 layout: setup
 	$(TIARA_SIZER) layout --design $(DESIGN) --out build/gds/$(CELL).gds
+
+# the committed picture of the layout in doc/
+picture: layout
+	$(PYTHON) doc/layout_picture.py build/gds/$(CELL).gds doc/$(CELL)_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from support import DESIGN, STUDY, design_text, write_design
+from support import DESIGN, FIRST_CUT, STUDY, write_design
 from tiara_sizer import cli, design, topology
 from tiara_sizer.layout import floorplan, primitives, rules
 
@@ -26,13 +26,17 @@ def texts(layout, spec):
     return found
 
 
+def region(layout, spec):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*spec))).merged()
+
+
 # labels
 
 def test_every_port_has_a_pin_and_a_label_on_metal1(layout):
     _, loaded = layout
     labels = texts(loaded, rules.METAL1_TEXT)
     pins = db.Region(loaded.top_cell().shapes(loaded.layer(*rules.METAL1_PIN)))
-    metal = db.Region(loaded.top_cell().begin_shapes_rec(loaded.layer(*rules.METAL1)))
+    metal = region(loaded, rules.METAL1)
     for port in topology.PORTS:
         point = labels[port]
         spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
@@ -42,18 +46,18 @@ def test_every_port_has_a_pin_and_a_label_on_metal1(layout):
 
 def test_latch_nodes_are_labelled_on_their_own_metal_but_not_pins(layout):
     _, loaded = layout
-    top = loaded.top_cell()
-    pins = db.Region(top.shapes(loaded.layer(*rules.METAL1_PIN)))
+    pins = db.Region(loaded.top_cell().shapes(loaded.layer(*rules.METAL1_PIN)))
     found = {}
     for level in (2, 3):
-        metal = db.Region(top.begin_shapes_rec(loaded.layer(*rules.METALS[level])))
+        metal = region(loaded, rules.METALS[level])
         for net, point in texts(loaded, rules.TEXTS[level]).items():
             spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             assert not (spot & metal).is_empty(), net
             assert (spot & pins).is_empty(), net
-            found[net] = level
+            found[net] = point
     assert set(found) == set(topology.PROBED)
     assert set(texts(loaded, rules.METAL1_TEXT)) == set(topology.PORTS)
+    assert found["LP"].x == -found["LN"].x < 0 and found["LP"].y == found["LN"].y
 
 
 # devices
@@ -61,11 +65,9 @@ def test_latch_nodes_are_labelled_on_their_own_metal_but_not_pins(layout):
 def test_gate_count_is_every_finger_plus_the_dummies(layout):
     _, loaded = layout
     loaded_design = design.load(DESIGN)
-    activ = db.Region(loaded.top_cell().begin_shapes_rec(loaded.layer(*rules.ACTIV)))
-    poly = db.Region(loaded.top_cell().begin_shapes_rec(loaded.layer(*rules.GATPOLY)))
-    gates = (activ & poly).merged()
+    gates = region(loaded, rules.ACTIV) & region(loaded, rules.GATPOLY)
     fingers = sum(device.fingers * device.multiplier for device in loaded_design.devices.values())
-    dummies = 2 * 3  # the input pair, the damping pair and the enable switch
+    dummies = 2 + 2 * 2  # the input pair's strip and both damping rows
     assert gates.count() == fingers + dummies
 
 
@@ -86,58 +88,146 @@ def test_same_design_gives_the_same_bytes(layout, tmp_path):
 def test_strips_drawn_at_their_finger_width(layout):
     _, loaded = layout
     loaded_design = design.load(DESIGN)
-    cell = loaded.cell("input_p_input_n")
-    activ = db.Region(cell.shapes(loaded.layer(*rules.ACTIV)))
+    activ = db.Region(loaded.cell("input_pair").shapes(loaded.layer(*rules.ACTIV)))
     assert activ.bbox().height() == round(loaded_design.devices["input_p"].finger_w * 1000)
+
+
+def test_the_latch_halves_are_mirror_images(layout):
+    # from the damping rows up to the boosters, between the trigger nodes' trunks
+    _, loaded = layout
+    plan = floorplan.Floorplan(design.load(DESIGN))
+    plan.draw()
+    low = plan.y["damping_low"]
+    high = plan.y["latch_low"] + plan.strip["latch_low"].finger_w
+    window = db.Region(db.Box(floorplan.X_TP + 300, low, -floorplan.X_TP - 300, high))
+    for spec in (rules.ACTIV, rules.GATPOLY, rules.CONT, rules.METAL1, rules.VIA1, rules.METAL2, rules.METAL4):
+        shapes = region(loaded, spec) & window
+        assert not shapes.is_empty(), spec
+        assert (shapes ^ shapes.transformed(db.Trans(db.Trans.M90, 0, 0))).is_empty(), spec
+
+
+def test_the_reset_trunk_runs_on_the_axis(layout):
+    _, loaded = layout
+    plan = floorplan.Floorplan(design.load(DESIGN))
+    plan.draw()
+    trunk = region(loaded, rules.METAL4) & db.Region(db.Box(-2000, plan.rstb_bottom, 2000, plan.y["sink"]))
+    assert trunk.count() == 1
+    box = trunk.bbox()
+    assert box.left == -box.right and box.width() <= floorplan.PAD
+
+
+def test_outputs_leave_on_the_side_away_from_the_inputs(layout):
+    _, loaded = layout
+    labels = texts(loaded, rules.METAL1_TEXT)
+    inputs = max(labels[port].y for port in ("INP", "INN"))
+    for port in ("OUTP", "OUTN"):
+        assert labels[port].y > inputs + 25_000
 
 
 # strips
 
-def test_interdigitated_pair_is_abba_with_dummies():
+def test_input_pair_meets_on_a_shared_source_with_dummies():
     loaded = design.load(DESIGN)
-    strip = floorplan.interdigitated(loaded.devices["input_p"], loaded.devices["input_n"])
-    assert strip.gates == ["TAIL", "INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP", "TAIL"]
-    assert strip.diffusions == ["TAIL", "TAIL", "DP", "TAIL", "DN", "TAIL", "DN", "TAIL", "DP", "TAIL", "TAIL"]
+    strip = floorplan.mirrored_pair(floorplan.Canvas("scratch"), "pair", loaded.devices["input_p"],
+                                    loaded.devices["input_n"], dummies=True)
+    assert strip.gates == ["TAIL", "INP", "INP", "INN", "INN", "TAIL"]
+    assert strip.diffusions == ["TAIL", "TAIL", "DP", "TAIL", "DN", "TAIL", "TAIL"]
+    middle = strip.width / 2
+    assert [round(middle - x) for x in strip.gate_x] == [round(x - middle) for x in strip.gate_x[::-1]]
 
 
-def test_interdigitation_refuses_an_odd_finger_count():
+def test_mirrored_pair_refusals():
     loaded = design.load(DESIGN)
-    first = dataclasses.replace(loaded.devices["input_p"], fingers=3, w=3.0)
-    second = dataclasses.replace(loaded.devices["input_n"], fingers=3, w=3.0)
-    with pytest.raises(primitives.LayoutError, match="input_p: interdigitation needs an even finger count"):
-        floorplan.interdigitated(first, second)
-
-
-def test_interdigitation_refuses_unequal_devices():
-    loaded = design.load(DESIGN)
-    second = dataclasses.replace(loaded.devices["input_n"], l=3.0)
+    canvas = floorplan.Canvas("scratch")
+    first, second = loaded.devices["input_p"], loaded.devices["input_n"]
     with pytest.raises(primitives.LayoutError, match="differ in l"):
-        floorplan.interdigitated(loaded.devices["input_p"], second)
+        floorplan.mirrored_pair(canvas, "a", first, dataclasses.replace(second, l=0.5))
+    with pytest.raises(primitives.LayoutError, match="are not mirror images"):
+        floorplan.mirrored_pair(canvas, "b", first, dataclasses.replace(second, source="VSS"))
+    odd = dataclasses.replace(first, fingers=3, w=3.0), dataclasses.replace(second, fingers=3, w=3.0)
+    with pytest.raises(primitives.LayoutError, match="input_p: dummies need a source at both ends"):
+        floorplan.mirrored_pair(canvas, "c", *odd, dummies=True)
 
 
-def test_dummies_refuse_a_drain_at_the_end():
+def test_chain_takes_each_gate_length_from_its_own_device():
     loaded = design.load(DESIGN)
-    odd = dataclasses.replace(loaded.devices["enable"], fingers=3, w=3.0)
-    with pytest.raises(primitives.LayoutError, match="enable: dummies need a source at both ends"):
-        floorplan.single(odd, True)
+    canvas = floorplan.Canvas("scratch")
+    devices = [loaded.devices[name] for name in ("reset_nor_up_reset", "reset_nor_up_enable")]
+    strip = floorplan.chain(canvas, "nor", devices, ["RST", "ENB"], ["VDD", "RSTM", "RSTB"])
+    assert strip.diffusions == ["VDD", "RSTM", "RSTB"]
+    with pytest.raises(primitives.LayoutError, match="wrong: no single device between RSTM and VDD with its gate on ENB"):
+        floorplan.chain(canvas, "wrong", devices, ["ENB", "RST"], ["VDD", "RSTM", "RSTB"])
+    with pytest.raises(primitives.LayoutError, match="differ in finger width"):
+        floorplan.chain(canvas, "mixed", [devices[0], loaded.devices["enable_inverter_up"]], ["RST"],
+                        ["VDD", "RSTM"])
+
+
+def test_a_device_split_over_rows_keeps_its_finger_width():
+    damping = design.load(DESIGN).devices["damping_p"]
+    row = floorplan.half_of(damping, 2)
+    assert (row.fingers, row.finger_w) == (damping.fingers // 2, damping.finger_w)
+    with pytest.raises(primitives.LayoutError, match="damping_p: 8 fingers do not split into 3 rows"):
+        floorplan.half_of(damping, 3)
 
 
 def test_mos_refuses_bad_arguments():
     drawing = primitives.Drawing()
-    with pytest.raises(primitives.LayoutError, match="holds no contact"):
-        primitives.mos(drawing, "narrow", "nmos", 250, 130, ["G"], ["S", "D"])
+    with pytest.raises(primitives.LayoutError, match="finger width 140 nm is under the 150 nm minimum"):
+        primitives.mos(drawing, "narrow", "nmos", 140, 130, ["G"], ["S", "D"])
     with pytest.raises(primitives.LayoutError, match="1 gates need 2 diffusions, got 3"):
         primitives.mos(drawing, "count", "nmos", 500, 130, ["G"], ["S", "D", "S"])
     with pytest.raises(primitives.LayoutError, match="unknown device kind"):
         primitives.mos(drawing, "kind", "nokit", 500, 130, ["G"], ["S", "D"])
+    with pytest.raises(primitives.LayoutError, match="gate length 120 nm is under the minimum"):
+        primitives.mos(drawing, "short", "nmos", 500, [130, 120], ["G", "G"], ["S", "D", "S"])
 
 
 def test_mos_at_the_smallest_contacted_finger():
     drawing = primitives.Drawing()
-    cell, terminals, width = primitives.mos(drawing, "smallest", "pmos", 300, 130, ["G"], ["S", "D"])
-    assert width == primitives.mos_width(130, 1)
-    assert [(terminal.side, terminal.net) for terminal in terminals] == [("top", "G"), ("bottom", "S"), ("bottom", "D")]
-    assert not db.Region(cell.shapes(drawing.layer(rules.PSD))).is_empty()
+    strip = primitives.mos(drawing, "smallest", "pmos", 300, 130, ["G"], ["S", "D"])
+    assert strip.width == primitives.mos_width(300, [130])
+    assert db.Region(strip.cell.shapes(drawing.layer(rules.ACTIV))).count() == 1
+    assert not db.Region(strip.cell.shapes(drawing.layer(rules.PSD))).is_empty()
+
+
+def test_a_narrow_finger_gets_contact_pads_clear_of_its_gate():
+    drawing = primitives.Drawing()
+    strip = primitives.mos(drawing, "narrow", "nmos", 150, [500, 130], ["G", "H"], ["S", "D", "S"])
+    activ = db.Region(strip.cell.shapes(drawing.layer(rules.ACTIV))).merged()
+    poly = db.Region(strip.cell.shapes(drawing.layer(rules.GATPOLY)))
+    gates = (activ & poly).merged()
+    assert [polygon.bbox().height() for polygon in gates.each()] == [150, 150]
+    assert sorted(polygon.bbox().width() for polygon in gates.each()) == [130, 500]
+    # each pad is Cnt.c around its contact, and Gat.d from the gate
+    contacts = db.Region(strip.cell.shapes(drawing.layer(rules.CONT)))
+    contacts &= db.Region(db.Box(0, -1_000, strip.width, strip.finger_w + 100))
+    assert contacts.count() == 3 and (contacts - activ).is_empty()
+    assert (contacts.sized(rules.ACTIV_ENCLOSE_CONT) - activ).is_empty()
+    pads = activ - db.Region(db.Box(0, 0, strip.width, 150))
+    assert poly.separation_check(pads, rules.POLY_SPACE_ACTIV).is_empty()
+    assert not poly.separation_check(pads, rules.POLY_SPACE_ACTIV + 5).is_empty()
+    assert strip.diffusion_x[1] - strip.gate_x[0] == 250 + primitives.contact_gap(150) + rules.CONT_SIZE // 2
+    assert primitives.contact_gap(150) == rules.POLY_SPACE_ACTIV + rules.ACTIV_ENCLOSE_CONT
+
+
+def test_bare_heads_have_no_contact():
+    drawing = primitives.Drawing()
+    strip = primitives.mos(drawing, "bare", "nmos", 500, 130, ["G", "G"], ["S", "D", "S"], contacts=[False, True])
+    contacts = db.Region(strip.cell.shapes(drawing.layer(rules.CONT)))
+    heads = contacts & db.Region(db.Box(0, strip.head_y - 100, strip.width, strip.head_y + 100))
+    assert [polygon.bbox().center().x for polygon in heads.each()] == [strip.gate_x[1]]
+
+
+def test_tie_contacts_fill_its_length():
+    drawing = primitives.Drawing()
+    cell = drawing.layout.create_cell("tie")
+    primitives.tap(drawing, cell, "ptap", 0, 0, 2_000, primitives.TAP_WIDTH)
+    contacts = db.Region(cell.shapes(drawing.layer(rules.CONT)))
+    assert contacts.count() == 1 + (2_000 - 2 * 80 - rules.CONT_SIZE) // primitives.TAP_PITCH
+    with pytest.raises(primitives.LayoutError, match="holds no contact"):
+        primitives.tap(drawing, cell, "ntap", 0, 0, 250, primitives.TAP_WIDTH)
+    with pytest.raises(primitives.LayoutError, match="unknown tap kind"):
+        primitives.tap(drawing, cell, "nokit", 0, 0, 2_000, primitives.TAP_WIDTH)
 
 
 def test_off_grid_and_bent_shapes_are_refused():
@@ -145,33 +235,22 @@ def test_off_grid_and_bent_shapes_are_refused():
     cell = drawing.layout.create_cell("scratch")
     with pytest.raises(primitives.LayoutError, match="off the 5 nm grid"):
         drawing.box(cell, rules.METAL1, 0, 0, 302, 300)
+    canvas = floorplan.Canvas("scratch")
     with pytest.raises(primitives.LayoutError, match="not Manhattan"):
-        primitives.route(drawing, cell, 2, [(0, 0), (1000, 1000)], 200)
+        canvas.wire(2, [(0, 0), (1000, 1000)])
     with pytest.raises(primitives.LayoutError, match="no via stack from Metal4 to Metal1"):
-        primitives.via_stack(drawing, cell, 0, 0, 4, 1)
+        canvas.via(0, 0, 4, 1)
 
 
-def test_tap_contacts_keep_clear_of_routes_and_fill_long_rows():
-    chosen = floorplan.free_positions(0, 10_000, [5_000], 410, 1_500)
-    assert all(abs(x - 5_000) >= 410 for x in chosen)
-    assert chosen[0] == 0 and max(b - a for a, b in zip(chosen, chosen[1:])) <= 2 * rules.TIE_REACH
-
-
-def test_tap_row_with_no_room_is_refused():
-    taken = list(range(0, 20_000, 300))
-    with pytest.raises(primitives.LayoutError, match="no room for a tap contact"):
-        floorplan.free_positions(0, 20_000, taken, 410, 1_500)
+def test_a_via_on_a_stub_leaves_the_stub_to_enclose_it():
+    canvas = floorplan.Canvas("scratch")
+    canvas.via(0, 0, 1, 2, on_stub=True)
+    metal1 = db.Region(canvas.top.shapes(canvas.drawing.layer(rules.METAL1)))
+    metal2 = db.Region(canvas.top.shapes(canvas.drawing.layer(rules.METAL2)))
+    assert metal1.is_empty() and metal2.bbox().width() == floorplan.PAD
 
 
 # command line
-
-def test_layout_command_refuses_a_broken_design(tmp_path, capsys):
-    path = write_design(tmp_path, design_text(devices={"enable": {"fingers": '"two"'}}))
-    status = cli.main(["layout", "--design", str(path), "--out", str(tmp_path / "out.gds")])
-    assert status == 2
-    assert capsys.readouterr().err.startswith(f"{path}: devices.enable.fingers:")
-    assert not (tmp_path / "out.gds").exists()
-
 
 def test_layout_command_refuses_a_missing_design(tmp_path, capsys):
     path = tmp_path / "absent.toml"
@@ -180,58 +259,20 @@ def test_layout_command_refuses_a_missing_design(tmp_path, capsys):
     assert capsys.readouterr().err.startswith(f"{path}: cannot read")
 
 
-def test_layout_command_names_a_device_it_cannot_draw(tmp_path, capsys):
-    text = DESIGN.read_text().replace("[devices.link]\nw = 0.3", "[devices.link]\nw = 0.2")
+def test_layout_command_names_what_it_cannot_draw(tmp_path, capsys):
+    text = DESIGN.read_text().replace("[devices.boost_switch]\nw = 1.2", "[devices.boost_switch]\nw = 1.0")
     path = write_design(tmp_path, text)
     status = cli.main(["layout", "--design", str(path), "--out", str(tmp_path / "out.gds")])
     assert status == 1
-    assert "link: finger width 200 nm holds no contact" in capsys.readouterr().err
+    assert "boost_p and boost_switch differ in finger width" in capsys.readouterr().err
+    assert not (tmp_path / "out.gds").exists()
 
 
-# routing
-
-def test_mirrored_nets_get_lone_tracks():
-    positions = floorplan.track_positions({"VSS", "LN", "DP", "LP", "ABC", "DN"})
-    assert positions == {"LP": 1, "LN": 3, "DP": 5, "DN": 7, "ABC": 9, "VSS": 10}
+UNPLANNED = [path for path in [FIRST_CUT] + STUDY if design.load(path).topology.name not in floorplan.FLOORPLANNED]
 
 
-def test_mirrored_links_sit_at_opposite_x():
-    wanted = {"LP": -3_000, "LN": 3_400, "VDD": -2_900}
-    columns = floorplan.link_columns(set(wanted), wanted, -20_000, 20_000, [("LP", "LN")])
-    assert columns["LP"] == -columns["LN"] == -3_200
-    assert all(abs(columns["VDD"] - columns[net]) >= floorplan.LINK_PITCH for net in ("LP", "LN"))
-
-
-def test_links_with_no_room_are_refused():
-    wanted = {"A": 0, "B": 100}
-    with pytest.raises(primitives.LayoutError, match="no room for the link of B"):
-        floorplan.link_columns(set(wanted), wanted, 0, 500)
-
-
-def test_latch_node_wiring_is_mirrored(layout):
-    _, loaded = layout
-    top = loaded.top_cell()
-    labels = {}
-    for level in (2, 3):
-        labels.update({net: (level, point) for net, point in texts(loaded, rules.TEXTS[level]).items()})
-    lengths = {}
-    for net in ("LP", "LN"):
-        level, point = labels[net]
-        metal = db.Region(top.begin_shapes_rec(loaded.layer(*rules.METALS[level]))).merged()
-        piece = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-        lengths[net] = piece.area()
-    assert lengths["LP"] == lengths["LN"]
-
-
-def test_two_mirrored_pairs_keep_their_links_apart():
-    wanted = {"LP": -3_000, "LN": 3_000, "DP": -3_100, "DN": 3_100}
-    columns = floorplan.link_columns(set(wanted), wanted, -20_000, 20_000, [("LP", "LN"), ("DP", "DN")])
-    assert columns["LP"] == -columns["LN"] and columns["DP"] == -columns["DN"]
-    xs = sorted(columns.values())
-    assert min(b - a for a, b in zip(xs, xs[1:])) >= floorplan.LINK_PITCH
-
-
-@pytest.mark.parametrize("path", STUDY, ids=[path.stem for path in STUDY])
+@pytest.mark.parametrize("path", UNPLANNED, ids=[path.stem for path in UNPLANNED])
 def test_a_topology_without_a_floorplan_is_refused(tmp_path, path):
-    with pytest.raises(primitives.LayoutError, match=f"no floorplan for the topology {path.stem}"):
-        floorplan.write(design.load(path), tmp_path / "study.gds")
+    loaded = design.load(path)
+    with pytest.raises(primitives.LayoutError, match=f"no floorplan for the topology {loaded.topology.name}"):
+        floorplan.write(loaded, tmp_path / "study.gds")
