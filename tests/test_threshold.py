@@ -313,6 +313,38 @@ def test_nqs_without_a_signal_path_is_refused(tmp_path, monkeypatch, capsys):
     assert not any(tmp_path.iterdir())
 
 
+
+# a netlist other than the design's schematic
+
+def test_netlist_option_runs_the_given_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 1"))
+    given = tmp_path / "extracted.spice"
+    given.write_text(".subckt pulse_detector INP INN OUTP OUTN RST EN IBIAS VDD VSS\n.ends\n")
+    status = cli.main(["threshold", "--netlist", str(given), "--corner", "tt", "--jobs", "1",
+                       "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "ngspice exited with 1" in capsys.readouterr().err
+    decks = list((tmp_path / "work").rglob("probe.sp"))
+    assert decks
+    assert {line.split()[1] for deck in decks for line in deck.read_text().splitlines()
+            if line.startswith(".include")} == {str(given.resolve())}
+    assert not list((tmp_path / "work").rglob("*.sch"))
+
+
+def test_netlist_option_refuses_a_missing_file_and_nqs(tmp_path, capsys):
+    status = cli.main(["threshold", "--netlist", str(tmp_path / "absent.spice"), "--corner", "tt",
+                       "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "absent.spice not found" in capsys.readouterr().err
+    given = tmp_path / "extracted.spice"
+    given.write_text(".subckt pulse_detector\n.ends\n")
+    status = cli.main(["threshold", "--nqs", "--netlist", str(given), "--corner", "tt",
+                       "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "--nqs marks devices by their schematic names" in capsys.readouterr().err
+
+
 # the table
 
 def test_table_prints_the_worse_sign():
