@@ -184,12 +184,7 @@ def device_deck(corner: Corner, models: Path, device: Device, bias: Bias, rfmode
 def read_figures(path, expected=FIGURES) -> dict:
     """The 'name = number' lines of a run, every expected name exactly once and nothing else."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ChannelError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise ChannelError(f"{path}: not a text file") from None
+    lines = measure.read_lines(path, ChannelError)
 
     figures = {}
     for number, line in enumerate(lines, start=1):

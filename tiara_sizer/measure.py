@@ -46,19 +46,21 @@ class Decision:
     reason: str
 
 
-def _lines(path):
+def read_lines(path, error_type=None):
+    """The file's lines, or error_type naming the file when it cannot be read as text."""
+    error_type = error_type or MeasureError
     try:
         return path.read_text().splitlines()
     except OSError as error:
-        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+        raise error_type(f"{path}: cannot read: {error.strerror}") from None
     except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
+        raise error_type(f"{path}: not a text file") from None
 
 
 def read_waveforms(path, expected, scale="time") -> Waveforms:
     """Read a table that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    lines = _lines(path)
+    lines = read_lines(path)
     if not lines:
         raise MeasureError(f"{path}: empty")
 
@@ -89,7 +91,7 @@ def read_waveforms(path, expected, scale="time") -> Waveforms:
 def read_schedule(path, expected) -> dict:
     """Read the 'name = number' lines that a deck echoes about its own timing."""
     path = Path(path)
-    lines = _lines(path)
+    lines = read_lines(path)
 
     values = {}
     for number, line in enumerate(lines, start=1):

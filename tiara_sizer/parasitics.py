@@ -136,12 +136,7 @@ def _device_nets(where: str, fields: list) -> list:
 def read(path, cell: str = topology.CELL) -> Wiring:
     """Wiring capacitors of one flat subcircuit, as Magic's extraction writes it."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ParasiticsError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise ParasiticsError(f"{path}: not a text file") from None
+    lines = measure.read_lines(path, ParasiticsError)
 
     nets = set()
     totals = defaultdict(Decimal)
