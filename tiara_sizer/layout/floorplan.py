@@ -22,7 +22,7 @@ METAL1_WIDE_SPACE = 230  # M1.e: beside a head wire wider than 0.3 um
 ROW_GAP = 660  # heads of one row to the lowest shape of the row above, with a bar between
 WELL_GAP = 1100  # the same across an NWell edge
 CLEAR_GAP = 400  # the same with no bar between
-CROSS_OFFSET = 460  # cross-coupling bars above and below the head row, clear of the landing pads
+CROSS_OFFSET = 460  # a cross-coupling bar above the head row, clear of the landing pads
 LANDING = 400  # a cross-coupled gate's via stack sits this far inward of its head
 BOTTOM = 0
 
@@ -424,7 +424,6 @@ class Floorplan:
         c.via(link.diffusion(0), link.contact_y, 1, 2, both=True)
         x_drain = pair.diffusion(drain)
         c.wire(2, [(link.diffusion(0), link.contact_y), (x_drain, link.contact_y)], both=True)
-        self.link = link
 
         # cross-coupled NMOS, each gate fed across the axis from the other side's trunk
         cross = self.place("cross", "cross", self.at_diffusion("cross", 0, X_LP), both=True)
@@ -435,7 +434,7 @@ class Floorplan:
         self.lp_bottom = cross.contact_y
         self.lp_label_y = cross.contact_y
 
-        # the link's gate from the VDD bar under the damping rows
+        # the link's gate takes VDD from the damping rows' middle supply drain
         self.link_head = (0, link.head_y)
 
     def cross_couple(self, placed, x_trunk, trunk_metal):
@@ -546,7 +545,6 @@ class Floorplan:
                width=HEAD_WIRE)
         c.via(replica.gate(0), diode.head_y, 1, 4)
         c.wire(4, [(replica.gate(0), diode.head_y), (X_IBIAS, diode.head_y)])
-        self.ibias_top = diode.head_y
         c.pin(snap((replica.gate(0) + diode.gate(0)) / 2), diode.head_y, "IBIAS")
 
         # trigger sinks, their gates joined across the axis
@@ -604,7 +602,6 @@ class Floorplan:
         c.wire(1, [(X_TP, down.head_y), (down.gate(0), down.head_y)], both=True, width=HEAD_WIRE)
         c.wire(2, [(X_TP, self.tp_bottom), (X_TP, down.head_y)], both=True)
         self.out_bottom = down.contact_y
-        self.region_b_span = (self.bar_y["latch_low"] - BAR // 2, down.y + down.strip.high)
 
     # region A and the logic
 
@@ -735,7 +732,6 @@ class Floorplan:
                 x0, x1 = sorted((sign * X_NTAP, sign * (X_NTAP + tie)))
                 primitives.tap(c.drawing, c.top, "ntap", x0, low + rules.NWELL_ENCLOSE_NTAP, x1,
                                high - rules.NWELL_ENCLOSE_NTAP)
-        self.wells = spans
 
         # substrate ties of regions D and B at both sides, and along the top
         region_d = (self.bar_y["enable"] - BAR // 2, spans[0][0] - rules.NWELL_ENCLOSE_PACTIV - rules.NWELL_SPACE_PTAP)
