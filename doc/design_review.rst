@@ -19,7 +19,7 @@ First round
      - At ss_hot the falling latch node is pulled only by its own input device, whose current rises about 10% over a 30 mV burst, so the burst moves 10 to 30 times less charge than a 3 to 5 fF node needs to reach the output stage.
      - high
      - A source link steers both pair currents into the falling node, the firing condition is a charge balance, and the latch nodes are kept near 3 fF.
-     - The burst bench at all seven corners and in 30 mismatch samples on the extracted netlist (the first cut decides at none). The charge condition's equation test comes with the equations.
+     - The burst bench at all seven corners and in 30 mismatch samples on the extracted netlist (neither the first cut nor the detector decides at any). The charge condition's equation test comes with the equations.
    * - 2
      - A 1 ns burst at 1.5 GHz has three lobes (+, -, +), so a build-up shorter than the burst ends with the imbalance of the wrong sign.
      - high
@@ -82,7 +82,7 @@ Second round
      - The charge row allowed 8 fF per latch node and the wiring budget 8 fF of wiring alone, so a 28 fF node passed and got 3.2 mV. At ss_hot a lobe carries 76 aC, not 90 aC.
      - high
      - The charge row is stated at ss_hot, with latch nodes of 7 fF or less, wiring 3 fF or less.
-     - The study's hand budget, and the parasitics check on LP and LN with the chosen detector's layout.
+     - The study's hand budget, and ``tiara-sizer parasitics --check`` in .ci/run on the sign-off run's extraction (latch_wiring, LP 2.91 fF and LN 2.96 fF in doc/pulse_detector.rst), with its measurement held by tests/test_parasitics.py (test_a_figure_at_its_limit_holds_and_one_just_past_misses, test_a_total_is_the_sum_of_every_capacitor_on_the_net).
    * - 12
      - A damped latch's falling node draws under 0.53 uA at ss_hot, so it falls 80 mV in 1.2 ns, while an output stage needs 0.36 to 0.46 V.
      - high
@@ -102,7 +102,7 @@ Second round
      - 0.5 fF of RSTB into LP against 0.3 fF into LN puts 66 aC of differential charge on a free latch at every reset, as much as the burst's lobe.
      - high
      - Nets that switch while the latch is free couple into LP and LN within 0.02 fF of each other, and RSTB is one trunk on the axis.
-     - The enable bench (enable_fires at every corner). The parasitics check and the rearm bench come with the chosen detector's layout and the noise benches.
+     - The enable bench (enable_fires at every corner), and ``tiara-sizer parasitics --check`` in .ci/run (free_switching: RST, RSTB, EN, ENB, RSTM, RSTX and FS into LP and LN within 0.02 fF, tests/test_parasitics.py test_unequal_free_switching_couplings_miss_in_either_order). tests/test_layout.py holds the floorplan's axis (test_the_reset_trunk_runs_on_the_axis, test_the_latch_halves_are_mirror_images). The rearm bench comes with the noise benches.
    * - 16
      - The replica of the first probe costs 0.4 uA against a margin of 0.35 uA, giving 2.05 uA at ff_hot.
      - low
@@ -142,7 +142,7 @@ Each case was run in the shortest simulation that shows it on the first cut, and
      - A PMOS trip device driven by a 0.1 to 0.2 V fall of the latch node has far less than its threshold of gate drive, so the output stage cannot switch in 0.3 ns on its share of the idle current.
      - high
      - The output stage is chosen by simulating an inverter straight off the latch node against a biased trip stage at ss_cold and ff_hot, with the latch swing and node capacitance budgeted around its real trip point.
-     - A transient of the first cut's output stage alone (see the design note) needs a 0.4 V fall and then 11.1 ns at ss_cold, and 2.8 ns after a 0.2 V fall at ff_hot. It stands in signoff/pending until the topology study chooses the stage.
+     - A transient of the first cut's output stage alone (the topology study, under "The first cut") needs a 0.4 V fall and then 11.1 ns at ss_cold, and 2.8 ns after a 0.2 V fall at ff_hot. The study chose a trigger that regenerates on its own and an inverter off the trigger node, and ``tiara-sizer trip`` measures each design's trip fall (tests/test_trip.py).
    * - 4
      - Taking EN low after a decision and before RST erases the decision that the ports promised until RST, the next EN rise starts from displaced nodes, and no bench cycles EN.
      - medium

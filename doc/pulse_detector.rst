@@ -1,7 +1,9 @@
-Pulse detector, first cut
-=========================
+Pulse detector
+==============
 
-The first cut of the peak-polarity detector is sized by hand in designs/pulse_detector.toml. It is drawn with the project's own primitives and is clean in the kit's DRC and in LVS against the xschem netlist. It holds its idle current at every corner, but it decides no 30 mV burst at any corner or mismatch sample, on the schematic or after extraction. It is the baseline that the topology study must beat, and the results below say why it misses.
+The detector is the burst-triggered latch that the topology study chose (attempt 3 in doc/topology_study.rst, which gives its reasoning, its hand budget and its sizing). designs/pulse_detector.toml holds it with the study's sizes, except that the boosters' common source switch is two fingers of 0.6 um instead of one of 1.0 um, so that each half of the layout holds one finger beside its booster in one strip. It holds its idle current at every corner and keeps its wiring within the layout's budgets, but it decides no 30 mV burst, on the schematic or after extraction.
+
+A damped latch senses the burst. The input pair's drains feed the sources of a cross-coupled NMOS pair and are joined by a source link, so the falling latch node draws both pair currents, and damping PMOS hold both latch nodes near VDD at idle. Each latch node drives the gate of a trigger PMOS whose drain (the trigger node TP or TN) a sink holds near ground. Once a latch node has fallen by about a PMOS threshold, its trigger node rises and switches on a booster that pulls the same latch node to ground, the trigger nodes inhibit each other, and an inverter off the trigger node drives the output low. RST, or EN low, pulls both latch nodes up and both trigger nodes down.
 
 Ports
 -----
@@ -13,54 +15,60 @@ INP, INN   input      RF input, AC-coupled by the stage before, biased inside fr
 OUTP       output     falls for a burst whose first lobe has INP above INN
 OUTN       output     falls for a burst of the other sign
 RST        input      high clears both outputs and re-arms the latch
-EN         input      high enables the input pair (the first cut does not yet reset the latch when EN is low)
+EN         input      high enables the detector, low cuts the pair current and holds the latch in reset
 IBIAS      input      reference current into the pin, 100 nA nominal
 VDD, VSS   supply     1.2 V nominal
 =========  =========  ==========================================================================
 
-The latch nodes LP and LN are labelled on metal in the layout's top cell, so the testbenches can probe them in every run, but they are not ports.
-
-Bias
-----
-
-Every current is a ratio of IBIAS. The input pair mirrors the diode on IBIAS, and the damping PMOS mirror a PMOS diode fed from a second NMOS mirror of the same diode. In weak inversion the mirrors do not hold their geometric ratios, because the pair's drains sit near 0.8 V while the diode's drain sits at its own gate voltage (about 0.2 V). An ngspice operating point of the first sizing's schematic (a 1 um diode against 5 um per side, mos_tt, 27 C) gave 0.71 uA per side where the geometry gives 0.5 uA, and the same with a 1.2 um diode at ff_hot (mos_ff, 125 C, 1.32 V, 110 nA) gave 0.78 uA per side where the geometry gives 0.37 uA. With the pair cut to 4 fingers of 1 um per side and a 1 um diode, the first sign-off run measured 2.20 uA at ff_hot, so the diode was widened to 1.45 um. The geometric ratio of the pair side to IBIAS is now 2.76.
-
-The damping ratio (damping saturation current over pair-side current) was 1.25 by geometry in the next sizing, with damping devices of 5 um. On the extracted netlist that latch regenerated at idle at ss_cold, ff_cold and fs_cold (OUTP low, LP near 0.47 V at the end of the idle window), although the schematic held at ff_cold. The schematic is exactly symmetric, so it can sit on an unstable balance point, while the extracted latch gets a small kick from its unequal wiring when RST falls. Widening the damping devices to 6.4 um (a geometric ratio of 1.60) holds idle at every corner, as the table below shows. The loop gain is higher at the cold corners because the pair's transconductance per current rises as the temperature falls.
-
-Output stage
-------------
-
-Each latch node drives the gate of a PMOS trip device (2 um, L = 0.3 um) whose drain is loaded by an NMOS mirror of IBIAS (0.3 um, L = 4 um), and an inverter buffers that node to the output. The stage trips where the trip device's subthreshold current passes the load current, so its trip point follows the PMOS threshold and the subthreshold slope over corners and temperature. The table gives the trip distance below each corner's idle latch level, from a DC sweep in ngspice of the output stage alone (trip device, load, inverter and bias diode at the design's sizes) from VDD down, with the idle levels of the sign-off run below.
-
-=========  ==============  =============
-Corner     Idle LP level   Trip distance
-=========  ==============  =============
-tt         1.161 V         0.218 V
-ss_hot     1.035 V         0.129 V
-ss_cold    1.050 V         0.330 V
-ff_hot     1.267 V         0.049 V
-ff_cold    1.284 V         0.250 V
-=========  ==============  =============
-
-The distance misses the 0.1 to 0.2 V target at tt by 18 mV, and it spreads from 0.05 V to 0.33 V over the corners. Moving tt into the window with this stage would take ff_hot to zero, where the stage trips at idle, because the two stayed between 0.14 V and 0.22 V apart for every sizing that was tried (trip device 0.5 to 2 um, L = 0.13 to 0.3 um, load L = 2 to 10 um). A trip point that tracks the latch node's idle level needs a different stage, which the burst study must choose.
+The latch nodes LP and LN are labelled on Metal2 in the layout's top cell, so the testbenches can probe them in every run, but they are not ports.
 
 Layout
 ------
 
-The NMOS row sits in a substrate-tap ring and the PMOS row in an NWell with an NWell-tap ring. Both rows are centred on their interdigitated pair (input pair and damping pair, ABBA in units of two fingers, with a shorted dummy gate at each end). The enable switch and the source link sit in slots of equal width on either side of the input pair, and the matched devices of the two latch halves are mirrored outside them. Each row has a routing channel above and below, with one track per net, Metal1 or Metal2 stubs down to the tracks and Metal4 links between the channels.
+.. image:: pulse_detector_layout.png
+   :width: 350
 
-The latch nodes and the pair drains each get a track with a free track on either side, and their Metal4 links sit at mirrored positions. Their extracted capacitance is still large against the few fF that the decision budget assumes, because a latch node reaches all four channels, and LN carries 4 fF more than LP. Most of the difference is LN's coupling to RSTB (2.9 fF against 0.45 fF on LP) and to RST (1.5 fF against 0.16 fF). The reset inverter sits at one end of each row, so its nets cross the two latch halves in different places, which is the likely cause.
+The rows run from the inputs at the bottom to the outputs and the reset logic at the top (21.96 um by 35.83 um, 787 um2). From the bottom: the input bias devices, whose far ends share a bar along the bottom edge, the enable switch, the input pair (one strip whose two devices meet on a shared source, with a dummy at each end), the source link and the cross-coupled NMOS. Above them an NWell holds the damping PMOS in two rows that face each other with their gate heads joined, and a row with the reset and trigger PMOS. Above the NWell are the boosters with their switch, the trigger's sinks, inhibit and reset NMOS, and the output NMOS, then a second NWell with the output PMOS and the logic PMOS, and the logic NMOS under the top tie. The bias devices sit left of the boosters.
 
-The extraction of the sign-off run on commit a49b4ed gives these wiring capacitances, summed over every capacitor on the net:
+Each latch half is one column of strips, the mirror image of the other about the vertical axis. A latch node runs on a Metal2 trunk 1.4 um from the axis, from the cross-coupled NMOS to its booster, and lands directly on the drains of the cross-coupled NMOS, the reset PMOS and the booster. The trigger node has its own trunk 2.43 um from the axis, from the trigger PMOS up to the output stage, so the two trunks run side by side only between the trigger and the booster. The cross-coupled gates are fed across the axis on Metal3, one bar above the gate heads and one at the contact row. RSTB runs down the axis on Metal4 from the NOR to the reset PMOS, with the boosters' switch and the reset PMOS gated from GatPoly bars that cross the axis, and RSTX comes down the axis on Metal3 to the trigger's reset. EN runs down both sides to the enable switch, so it never passes the cross-coupled pair on the axis. The only parts near the latch that are not mirrored are the bias devices and the damping diode, whose nets do not switch.
 
-=======  ========
-Net      Wiring
-=======  ========
-LP       16.9 fF
-LN       20.8 fF
-DP       8.2 fF
-DN       7.7 fF
-=======  ========
+The wiring budgets are the plan's, with the trigger nodes in place of the first cut's trip stage nodes. The table BUDGETS in tiara_sizer/parasitics.py holds them, and ``tiara-sizer parasitics --check`` reads them against the extracted netlist. Against the first cut's generic channel routing, the wiring changed as below. The first cut's figures come from ``signoff run signoff/pulse_detector.toml --only drc,lvs,pex`` on commit a596fdc, the last with the first cut as the detector. The detector's come from the sign-off run under "Results". Both sets were read with ``tiara-sizer parasitics``.
+
+==========================  ===============  ===============  =========================
+Net or pair                 First cut        Detector         Budget
+==========================  ===============  ===============  =========================
+LP, LN total                16.86, 20.77 fF  2.91, 2.96 fF    3 fF each
+LP to LN                    3.24 fF          0.42 fF          0.5 fF
+RSTB to LP, LN              0.45, 2.87 fF    0.045, 0.039 fF  within 0.02 fF
+RST to LP, LN               0.16, 1.49 fF    0.000, 0.000 fF  within 0.02 fF
+OUTN to INP, OUTP to INN    9.15, 0.02 fF    0.000, 0.000 fF  0.5 fF each
+RST to INP, INN             3.56, 0.004 fF   0.000, 0.000 fF  0.5 fF each
+IBIAS to INP, INN           0.72, 16.09 fF   0.037, 0.035 fF  within 0.2 fF
+EN to IBIAS                 5.96 fF          0.27 fF          0.5 fF
+INP, INN total              36.4, 39.2 fF    1.42, 1.42 fF    within 0.3 fF
+DP, DN total                8.19, 7.67 fF    1.07, 1.08 fF    within 0.3 fF
+==========================  ===============  ===============  =========================
+
+The check holds all 220 items. The closest to their budgets are LN's total (2.956 fF), LP to LN (0.422 fF), EN to IBIAS (0.271 fF), the coupling of the trigger nodes to BE (0.120 fF apart) and FS into the latch nodes (0.009 fF apart).
+
+The kit's Magic extraction rules give 31 to 40 aF of fringe for every micron of a wire's edge on Metal1 to Metal3, against 18 aF/um2 of area on Metal2, so a latch node's wiring is set by the length of its edges, and a higher metal barely helps. The layout reached the budget in the steps below, each measured with ``signoff run signoff/pulse_detector.toml --only drc,lvs,pex`` and ``tiara-sizer parasitics`` on its own layout.
+
+===============================================================================  ========  ========
+Step                                                                             LP total  LN total
+===============================================================================  ========  ========
+first floorplan                                                                  3.83 fF   3.84 fF
+trigger column 0.3 um out, so the latch trunk no longer runs over its VDD drain  3.64 fF   3.67 fF
+damping rows facing across one VDD bar, boosters one row gap above the trigger   3.45 fF   3.49 fF
+reset PMOS in the trigger's row                                                  3.27 fF   3.31 fF
+latch trunk on Metal3 (not kept)                                                 3.24 fF   3.28 fF
+damping rows facing each other at their joined gate heads instead                3.21 fF   3.25 fF
+latch trunk 0.2 um nearer the axis, clear of the damping rows' VDD drains        3.18 fF   3.21 fF
+latch trunk stepped out around the cross-coupled gates (not kept)                3.15 fF   3.19 fF
+both damping rows supplied from the trigger row's bar across the joined heads    3.02 fF   3.06 fF
+reset PMOS as mirrored strips with their drains under the latch trunks           2.99 fF   3.03 fF
+narrower supply bars and row gaps                                                2.98 fF   3.02 fF
+no Metal1 pad on a via that lands on a drain's stub                              2.91 fF   2.96 fF
+===============================================================================  ========  ========
 
 Testbenches
 -----------
@@ -84,43 +92,31 @@ The burst is a sine drawn as a PWL source with 48 points a period, whose corners
 Results
 -------
 
-Sign-off run: ``signoff run signoff/pulse_detector.toml -j 2`` (signoff 1.6c) on commit e2437cf, extracted netlist. Schematic run: ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 0`` on the same commit. The latch excursion is the smaller of the two signs. Every burst left both outputs high, so every decision time is the 20 ns window.
+The runs are on commit 96625dd. The sign-off run is ``signoff run signoff/pulse_detector.toml`` (signoff 1.6c) in .ci/run on a clean clone, on the extracted netlist. The schematic runs are ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10``. The thresholds come from ``tiara-sizer threshold`` on the schematic and ``tiara-sizer threshold --netlist build/signoff/pulse_detector/netlists/pulse_detector.spice`` on the same run's extraction, at the seven corners. The excursion is the latch's movement for a 30 mV burst, the smaller of the two signs. No 30 mV burst is decided at any corner on either netlist, so polarity is 0 and every decision time is the 20 ns window.
 
-=========  ============  ========  ========  ==============  ==============
-Corner     Idle current  Polarity  Decision  Excursion       Excursion
-                                             (schematic)     (extracted)
-=========  ============  ========  ========  ==============  ==============
-tt         0.997 uA      0         none      1.95 mV         0.75 mV
-ss_hot     0.858 uA      0         none      1.48 mV         0.53 mV
-ss_cold    0.714 uA      0         none      1.72 mV         0.69 mV
-ff_hot     1.713 uA      0         none      2.67 mV         0.88 mV
-ff_cold    1.236 uA      0         none      2.77 mV         1.08 mV
-sf_hot     0.915 uA      0         none      1.56 mV         0.55 mV
-fs_cold    1.147 uA      0         none      2.59 mV         1.01 mV
-=========  ============  ========  ========  ==============  ==============
+=========  ===============  ===============  ===============  ==================  ==================
+Corner     Idle current     Excursion        Excursion        Burst threshold     Step threshold
+           (extracted,      (schematic)      (extracted)      (schematic,         (schematic,
+           schematic)                                         extracted)          extracted)
+=========  ===============  ===============  ===============  ==================  ==================
+tt         0.764, 0.763 uA  2.50 mV          1.68 mV          445.8, 497.3 mV     119.8, 126.2 mV
+ss_hot     0.656, 0.661 uA  1.79 mV          1.10 mV          601.9, 676.4 mV     148.6, 158.2 mV
+ss_cold    0.487, 0.487 uA  1.93 mV          1.24 mV          420.0, 473.0 mV     103.0, 112.5 mV
+ff_hot     1.567, 1.567 uA  3.74 mV          2.66 mV          475.3, 520.3 mV     129.3, 135.9 mV
+ff_cold    0.945, 0.957 uA  3.60 mV          2.56 mV          346.9, 384.4 mV     103.0, 107.3 mV
+sf_hot     0.733, 0.733 uA  1.88 mV          1.18 mV          542.3, 603.8 mV     145.1, 151.2 mV
+fs_cold    0.857, 0.867 uA  3.40 mV          2.37 mV          375.9, 421.9 mV     102.5, 109.0 mV
+=========  ===============  ===============  ===============  ==================  ==================
 
-The idle current on the schematic agrees with the extracted one within 1 nA at every corner. The layout's bounding box is 2981 um2 against the 10000 um2 limit.
+The idle current after extraction agrees with the schematic's within 1.3% at every corner, and its worst, 1.567 uA at ff_hot, is under the 2 uA limit. The wiring costs the burst what the budget allows. The latch moves 0.61 to 0.71 times as far as on the schematic, and the burst threshold rises by 10 to 13%, to 676.4 mV at ss_hot. After extraction the two signs differ by 0.9 to 1.0 mV in burst threshold and by 0.5 mV or less in step threshold, where the bisection resolves 0.5 mV, so the layout's residual imbalance is small beside the thresholds.
 
-In the 30 mismatch samples at tt (extracted netlist) no sample decides either burst. 26 samples sit at idle and their latch moves by 0.62 to 1.09 mV. In 4 samples an output is already low before the first burst. In samples 5 and 17 the latch fires on its own (at the first onset LP is 0.11 V below its idle level and still falling in sample 5, and near 0.57 V in sample 17). In samples 9 and 20 the latch sits within 0.03 V of its idle level, yet one trip stage has tripped, because its trip point lies within mismatch of the idle level.
+In the 30 mismatch samples at tt on the extracted netlist no sample decides either burst, and the latch moves by 0.20 to 2.40 mV. In sample 30 an output is already low at the onset of a burst, so that sample fires at idle. On the schematic, samples 1 to 10 move the latch by 1.84 to 3.23 mV, with no output low at any onset. The extraction draws the kit's mismatch once for each finger of a device, while the schematic draws it once for the device, so the same seed gives other samples of the same distribution, and sample numbers do not pair across the two netlists.
 
-The enable bench finds no fire when EN rises at any corner, and no decision at 30 mV, so enable_clear has nothing to clear. To see what EN does to a held decision, the enable bench's run folder at tt (schematic) was run in ngspice with a 480 mV burst, 100 ns between EN rising and onset and EN falling 40 ns after onset. The first cut decides in 28.1 ns, and OUTP stays low for 90 ns after EN falls. EN cuts the pair current, the damping devices lift LP back in about 20 ns, and the trip stage's output node then discharges through its nA bias mirror. In the burst bench the same 480 mV burst is decided in 17.0 ns and held until the reset (schematic, tt).
+The enable bench finds no fire in the 200 ns after EN rises at any corner on either netlist, and no decision at 30 mV, so enable_clear has nothing to clear. The layout's bounding box is 787 um2, against 10000 um2.
 
-Why the first cut misses
-------------------------
-
-A 30 mV burst leaves one lobe of differential charge, about 90 aC at tt and 76 aC at ss_hot. On the first cut's latch nodes (devices, plus 17 to 21 fF of wiring after extraction) that is 1.5 to 2.8 mV on the schematic and 0.5 to 1.1 mV after extraction, as the table shows. The damping devices keep the loop gain below one at every corner (a geometric damping ratio of 1.6), so a millivolt never regenerates. Even if it did, the trip stage needs the latch node to fall 0.3 to 0.4 V before it switches within a few ns. A transient of the output stage alone (trip device, load, inverter and bias diode at the design's sizes, 5 fF on the output, the latch node stepped down from its idle level in 0.1 ns) gives these delays to the output's VDD/2 crossing:
-
-=========  =========  =========  =========  =========  =========
-Corner     0.10 V     0.15 V     0.20 V     0.30 V     0.40 V
-=========  =========  =========  =========  =========  =========
-tt         none       none       none       8.9 ns     1.2 ns
-ss_cold    none       none       none       none       11.1 ns
-ff_hot     24.7 ns    7.3 ns     2.8 ns     0.75 ns    0.34 ns
-=========  =========  =========  =========  =========  =========
-
-("none" means no crossing within 40 ns.) So the first cut is short of the 30 mV burst by more than two orders of magnitude in latch swing, and its output stage would still be too slow at the cold corner. The topology study starts from these numbers.
+The plan fixes the amplitude of the decision_time_margin row once the chosen detector is built, at 1.25 times its worst-corner burst threshold rounded up to 10 mV. From the extracted netlist's 676.4 mV at ss_hot, that is 850 mV. The row itself is not built yet, and signoff/pending says so beside the wrong-length fault that it serves.
 
 Run time
 --------
 
-The whole sign-off run above took 2 min 12 s of wall time with two cores (4 min 8 s of CPU), of which the spec check (idle, burst and enable, 7 corners and 30 samples) took 131 s. One burst run on the extracted netlist at tt takes 4.3 s and one enable run 6.0 s on one core, because only the bursts take short steps.
+A clean clone of commit 94a1faa (the layout and benches of 96625dd) ran the whole of .ci/run held to two cores (``taskset -c 0,1``) in 6 min 10 s of wall time on this machine. The tests took 2 min 24 s, and the sign-off's spec check (idle, burst and enable at seven corners and in 30 samples on the extracted netlist) took 210 s, with DRC at 22 s. With all eight cores the same run on 96625dd took 3 min 26 s. CI must end within 60 minutes on two cores. The threshold runs of the table above are not part of CI.

@@ -4,9 +4,9 @@ tiara-sizer sizes low-power pulse detectors on IHP SG13G2 (sg13_lv_nmos and sg13
 
 ## The detector
 
-The detector is a regenerative latch that is held just short of regeneration. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains. A cross-coupled PMOS pair closes the latch, and two damping PMOS, biased from IBIAS, keep both latch nodes (LP and LN) near VDD while no signal is present. A burst raises the pair current, the loop gain passes one, and the polarity of the burst decides which latch node falls. Each latch node drives a PMOS trip device with a mirrored load, which trips about 0.1 to 0.2 V below the node's idle level, and an inverter buffers it to a CMOS output. RST pulls both latch nodes back to VDD.
+The detector is a damped latch whose falling node switches on a trigger that pulls it the rest of the way down and holds the decision. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains, so the falling latch node draws both pair currents. Damping PMOS, mirrored from a replica of one pair finger, hold both latch nodes (LP and LN) near VDD at idle. Each latch node drives the gate of a trigger PMOS whose drain (TP or TN) a sink holds near ground. Once a latch node has fallen by about a PMOS threshold, its trigger node rises, switches on a booster that pulls the same latch node to ground and inhibits the other side, and an inverter off the trigger node drives the output low. RST, or EN low, pulls both latch nodes back to VDD and both trigger nodes to ground.
 
-This first cut holds its idle current at every corner but decides no 30 mV burst (doc/pulse_detector.rst gives its measured results and why it misses). A study of three topologies replaces it (doc/topology_study.rst): the reference latch at its best, the same latch with an offset servo, and a burst-triggered latch. Each attempt is a design file under designs/study/ that names its topology, and tiara_sizer/topology.py keeps every topology's connectivity by name. The study chose the burst-triggered latch (designs/study/triggered_latch.toml), which decides a 1 ns burst within 3 ns from 623.4 mV at ss_hot with its signal path non-quasi-static (the runs of "The choice" in doc/topology_study.rst) and no 30 mV burst, and which becomes the detector together with its layout.
+A study of three topologies chose this one, the burst-triggered latch, over the hand-sized first cut (doc/topology_study.rst, where each attempt is a design file under designs/study/ and tiara_sizer/topology.py keeps every topology's connectivity by name). It holds its idle current at every corner but decides no 30 mV burst. doc/pulse_detector.rst gives its layout, its wiring and its results after extraction.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -14,7 +14,7 @@ This first cut holds its idle current at every corner but decides no 30 mV burst
 | OUTP | output | falls for a burst whose first lobe has INP above INN |
 | OUTN | output | falls for a burst of the other sign |
 | RST | input | high clears both outputs and re-arms the latch |
-| EN | input | high enables the input pair |
+| EN | input | high enables the detector, low cuts the pair current and holds the latch in reset |
 | IBIAS | input | reference current into the pin, 100 nA nominal |
 | VDD, VSS | supply | 1.2 V nominal |
 
@@ -28,7 +28,7 @@ Run the main job from the repository's root:
 
     make
 
-It installs the package, writes the schematic and netlists it with xschem into build/xschem/pulse_detector.spice (the LVS reference and the simulated schematic), netlists each study design into build/study/NAME, and draws build/gds/pulse_detector.gds with klayout.db from the project's own primitives. `make schematic` rewrites the committed schematics in xschem/ and xschem/study/.
+It installs the package, writes the schematic and netlists it with xschem into build/xschem/pulse_detector.spice (the LVS reference and the simulated schematic), netlists each study design into build/study/NAME, and draws build/gds/pulse_detector.gds with klayout.db from the project's own primitives. `make picture` redraws doc/pulse_detector_layout.png from that layout. `make schematic` rewrites the committed schematics in xschem/ and xschem/study/.
 
 Run the tests with:
 
@@ -42,10 +42,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are pl
 
 `tiara-sizer channel --design FILE [--corner NAME]` holds the signal path of a design (the devices that its topology names) to the channel-length rule: at the device's idle bias in the design, the kit's non-quasi-static model (rfmode=1) must give the real part of the transadmittance at 1.5 GHz within 10% of the quasi-static model's, at ss_hot by default. `tiara-sizer trigger --design FILE --amplitude MV` splits the decision time of a triggered latch into the latch node's first 0.1 V of fall, the trigger and the output stage, in runs under build/trigger.
 
-The benches run on a study design's schematic with `signoff sim signoff/pulse_detector.toml burst --schematic -D schematic=build/study/NAME/pulse_detector.spice`. `tiara-sizer threshold --design FILE [--corner NAME] [--sample N] [--nqs]` bisects the smallest held step decided within 20 ns and the smallest 1 ns burst decided within 3 ns, for both signs, from 1 mV to 960 mV, in ngspice runs of its own under build/threshold. `--nqs` puts the kit's non-quasi-static model on the topology's signal path. `tiara-sizer trip --design FILE --amplitude MV [--nqs]` measures how far each latch node must fall from its idle level before its output passes VDD/2 (the trip fall, from a slow ramp of the forced node), and the latch excursion of a burst over that fall. `tiara-sizer servo --design FILE` measures an offset servo in runs under build/servo: how long the latch difference LP - LN takes to settle within 1 mV after EN rises and after a reset that follows a decision, the trim it holds at idle, and how far it can move INN while a DC current into INP pulls the latch off balance.
+The benches run on a study design's schematic with `signoff sim signoff/pulse_detector.toml burst --schematic -D schematic=build/study/NAME/pulse_detector.spice`. `tiara-sizer threshold --design FILE [--corner NAME] [--sample N] [--nqs] [--netlist FILE]` bisects the smallest held step decided within 20 ns and the smallest 1 ns burst decided within 3 ns, for both signs, from 1 mV to 960 mV, in ngspice runs of its own under build/threshold. `--nqs` puts the kit's non-quasi-static model on the topology's signal path, and `--netlist` simulates another netlist of the cell, such as the extracted one. `tiara-sizer trip --design FILE --amplitude MV [--nqs]` measures how far each latch node must fall from its idle level before its output passes VDD/2 (the trip fall, from a slow ramp of the forced node), and the latch excursion of a burst over that fall. `tiara-sizer servo --design FILE` measures an offset servo in runs under build/servo: how long the latch difference LP - LN takes to settle within 1 mV after EN rises and after a reset that follows a decision, the trim it holds at idle, and how far it can move INN while a DC current into INP pulls the latch off balance.
 
 The tools come with the machine: xschem, ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. `make` installs the Python package and pytest with pip.
 
 ## Layout
 
-tiara_sizer/layout/rules.py holds the kit's layout rules that the primitives use, each named by its rule in the SG13G2 Layout Rules. tiara_sizer/layout/primitives.py draws a MOS strip (fingers, contacted gate heads, optional dummies), tap rings, via stacks and routes, and tiara_sizer/layout/floorplan.py places and routes the detector. NMOS devices sit in one row inside a substrate-tap ring and PMOS devices in a second row inside an NWell with an NWell-tap ring. The input pair and the damping pair are interdigitated in units of two fingers (ABBA) with dummies, and both rows are centred on the pair. The matched devices of the two latch halves are mirrored about that axis, and the unmatched bias, enable and link devices sit at the row ends. Each row has a routing channel above and below it, with one track per net, and Metal4 links join a net's tracks in different channels. No kit PCell or cell is used.
+tiara_sizer/layout/rules.py holds the kit's layout rules that the primitives use, each named by its rule in the SG13G2 Layout Rules. tiara_sizer/layout/primitives.py draws a MOS strip (a gate length per finger, contacted or bare gate heads, and Activ pads around the contacts of a finger narrower than 0.3 um) and a tie, and tiara_sizer/layout/floorplan.py places and routes the detector. The rows run from the inputs at the bottom to the outputs and the reset logic at the top. Each latch half is one column of strips, mirrored about a vertical axis, with the latch node and the trigger node each on a vertical trunk. RSTB runs down the axis as one trunk, and EN reaches the enable switch through two trunks at the sides. No kit PCell or cell is used.
+
+`tiara-sizer parasitics` reads the extracted netlist that the sign-off run leaves in build/signoff/pulse_detector/netlists/ and prints the wiring capacitance of every net and of every pair of nets. With `--check` it holds them against the wiring budgets (the table BUDGETS in tiara_sizer/parasitics.py), prints each miss with its figure and its budget, and exits non-zero. .ci/run runs the check after the sign-off run.
