@@ -176,6 +176,8 @@ def test_mos_refuses_bad_arguments():
         primitives.mos(drawing, "narrow", "nmos", 140, 130, ["G"], ["S", "D"])
     with pytest.raises(primitives.LayoutError, match="1 gates need 2 diffusions, got 3"):
         primitives.mos(drawing, "count", "nmos", 500, 130, ["G"], ["S", "D", "S"])
+    with pytest.raises(primitives.LayoutError, match="2 gates need 2 lengths, got 1"):
+        primitives.mos(drawing, "lengths", "nmos", 500, [130], ["G", "G"], ["S", "D", "S"])
     with pytest.raises(primitives.LayoutError, match="unknown device kind"):
         primitives.mos(drawing, "kind", "nokit", 500, 130, ["G"], ["S", "D"])
     with pytest.raises(primitives.LayoutError, match="gate length 120 nm is under the minimum"):

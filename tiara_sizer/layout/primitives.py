@@ -128,8 +128,10 @@ def mos(drawing, name, kind, finger_w, lengths, gates, diffusions, contacts=None
         raise LayoutError(f"{name}: unknown device kind {kind}")
     if isinstance(lengths, int):
         lengths = [lengths] * len(gates)
-    if len(diffusions) != len(gates) + 1 or not gates or len(lengths) != len(gates):
+    if len(diffusions) != len(gates) + 1 or not gates:
         raise LayoutError(f"{name}: {len(gates)} gates need {len(gates) + 1} diffusions, got {len(diffusions)}")
+    if len(lengths) != len(gates):
+        raise LayoutError(f"{name}: {len(gates)} gates need {len(gates)} lengths, got {len(lengths)}")
     if finger_w < rules.ACTIV_WIDTH:
         raise LayoutError(f"{name}: finger width {finger_w} nm is under the {rules.ACTIV_WIDTH} nm minimum")
     if contacts is None:
