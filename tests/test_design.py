@@ -55,7 +55,7 @@ def test_every_topology_connects_the_ports_and_the_probed_nets(chosen):
     connections = topology.get(chosen).devices
     names = [connection.name for connection in connections]
     assert len(names) == len(set(names))
-    assert set(topology.PORTS) | set(topology.PROBED) <= topology.get(chosen).nets()
+    assert set(topology.PORTS) | set(topology.get(chosen).probed) <= topology.get(chosen).nets()
     assert {connection.kind for connection in connections} == {"nmos", "pmos"}
 
 

@@ -44,7 +44,7 @@ def test_every_port_has_a_pin_and_a_label_on_metal1(layout):
         assert not (spot & metal).is_empty(), port
 
 
-def test_latch_nodes_are_labelled_on_their_own_metal_but_not_pins(layout):
+def test_latch_and_trigger_nodes_are_labelled_on_their_own_metal_but_not_pins(layout):
     _, loaded = layout
     pins = db.Region(loaded.top_cell().shapes(loaded.layer(*rules.METAL1_PIN)))
     found = {}
@@ -55,9 +55,10 @@ def test_latch_nodes_are_labelled_on_their_own_metal_but_not_pins(layout):
             assert not (spot & metal).is_empty(), net
             assert (spot & pins).is_empty(), net
             found[net] = point
-    assert set(found) == set(topology.PROBED)
+    assert set(found) == set(design.load(DESIGN).topology.probed) == {"LP", "LN", "TP", "TN"}
     assert set(texts(loaded, rules.METAL1_TEXT)) == set(topology.PORTS)
-    assert found["LP"].x == -found["LN"].x < 0 and found["LP"].y == found["LN"].y
+    for positive, negative in (("LP", "LN"), ("TP", "TN")):
+        assert found[positive].x == -found[negative].x < 0 and found[positive].y == found[negative].y
 
 
 # devices

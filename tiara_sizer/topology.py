@@ -13,8 +13,8 @@ PORT_DIRECTIONS = {
     "VDD": "inout", "VSS": "inout",
 }
 
-# inner nets that benches probe, labelled in the layout's top cell
-PROBED = ("LP", "LN")
+# latch nodes, which every bench probes; with a topology's trigger nodes, labelled in the layout's top cell
+LATCH_NODES = ("LP", "LN")
 
 
 class TopologyError(Exception):
@@ -41,6 +41,11 @@ class Topology:
     signal_path: tuple = ()
     # nets that rise when a trigger fires, positive side first
     trigger_nodes: tuple = ()
+
+    @property
+    def probed(self) -> tuple:
+        """Inner nets that benches probe."""
+        return LATCH_NODES + self.trigger_nodes
 
     @property
     def devices(self) -> tuple:

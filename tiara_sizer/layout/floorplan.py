@@ -757,12 +757,14 @@ class Floorplan:
         c.via(X_IBIAS, y, 1, 4)
         c.wire(4, [(X_IBIAS, y), (X_IBIAS, self.ibias_top)])
 
-        # input pins on the input bias drains, latch node labels on their trunks
+        # input pins on the input bias drains, latch and trigger node labels on their trunks
         bias = self.input_bias
         c.pin(X_INP, bias.contact_y, "INP")
         c.pin(-X_INP, bias.contact_y, "INN")
         c.label(2, X_LP, self.lp_label_y, "LP")
         c.label(2, -X_LP, self.lp_label_y, "LN")
+        c.label(2, X_TP, self.tp_bottom, "TP")
+        c.label(2, -X_TP, self.tp_bottom, "TN")
 
 def build(design):
     if design.topology.name not in FLOORPLANNED:
