@@ -9,24 +9,31 @@ from support import PDK_ROOT
 RCFILE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 
 
-@pytest.fixture
-def xschem(tmp_path):
-    """Run xschem in batch mode with the kit's rc file and a fresh HOME."""
+def run_xschem(folder, *arguments):
+    """xschem in batch mode in folder, with the kit's rc file and a fresh HOME."""
     program = shutil.which("xschem")
     assert program, "xschem is not on PATH"
     assert RCFILE.is_file(), f"{RCFILE} not found; set PDK_ROOT"
 
     # xschem in batch mode stops unless HOME/.xschem exists
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    result = subprocess.run(
+        [program, "-q", "-x", "--rcfile", str(RCFILE), *arguments],
+        cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+        capture_output=True, text=True, timeout=120,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result
 
-    def run(*arguments):
-        result = subprocess.run(
-            [program, "-q", "-x", "--rcfile", str(RCFILE), *arguments],
-            cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
-            capture_output=True, text=True, timeout=120,
-        )
-        assert result.returncode == 0, result.stdout + result.stderr
-        return result
-    return run
+
+@pytest.fixture
+def xschem(tmp_path):
+    return lambda *arguments: run_xschem(tmp_path, *arguments)
+
+
+@pytest.fixture(scope="module")
+def xschem_module():
+    """run_xschem for module fixtures, which bring their own folder."""
+    return run_xschem

@@ -37,3 +37,19 @@ def write_design(folder: Path, text: str) -> Path:
     path = folder / "design.toml"
     path.write_text(text)
     return path
+
+
+def bench_run(deck_name, netlist: Path, folder: Path, corner="tt", edit=lambda text: text):
+    """One of the project's bench decks at a corner of the limits file, on the given netlist, in plain ngspice.
+
+    The models, temperature and parameters that sign-off would add go under the title line, and
+    $ROOT is the repository, as sign-off gives it.
+    """
+    from tiara_sizer import threshold
+
+    found = threshold.load_corners(REPO / "signoff" / "pulse_detector.limits.toml")[corner]
+    simulator = threshold.Simulator(PDK_ROOT)
+    title, body = edit((REPO / "benches" / deck_name).read_text()).split("\n", 1)
+    lines = [title, *threshold.header(found, simulator.models), f".include {netlist}", body.replace("$ROOT", str(REPO))]
+    simulator.run_deck(folder, "\n".join(lines), "run")
+    return found

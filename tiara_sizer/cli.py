@@ -3,7 +3,8 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from tiara_sizer import channel, design, measure, netlist, parasitics, schematic, servo, threshold, trigger, trip
+from tiara_sizer import (channel, design, false_fire, measure, netlist, parasitics, schematic, servo, threshold,
+                         trigger, trip, trnoise)
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
 DEFAULT_LIMITS = "signoff/pulse_detector.limits.toml"
@@ -72,6 +73,12 @@ def main(argv=None) -> int:
     channel_command.add_argument("-j", "--jobs", type=int, default=threshold.default_jobs(),
                                  help="ngspice runs at once (default the cores less one)")
     channel_command.set_defaults(run=print_channel)
+
+    trnoise_command = commands.add_parser("trnoise", help="size the false-fire deck's trnoise sources from the "
+                                          ".noise spectra in its run folder")
+    trnoise_command.add_argument("--step", type=float, required=True, help="trnoise step in seconds")
+    trnoise_command.add_argument("--dir", default=".", help="the run folder (default the current folder)")
+    trnoise_command.set_defaults(run=size_trnoise)
 
     parasitics_command = commands.add_parser("parasitics", help="wiring capacitance of the extracted netlist by net "
                                              "and by pair, optionally held to the wiring budgets")
@@ -257,12 +264,28 @@ def print_parasitics(arguments) -> int:
     return 0 if all(item.held for item in items) else 1
 
 
-BENCH_FIGURES = {"burst": measure.burst_figures, "enable": measure.enable_figures}
+def size_trnoise(arguments) -> int:
+    try:
+        sizing = trnoise.run(arguments.dir, arguments.step)
+    except trnoise.NoiseError as error:
+        print(f"tiara-sizer trnoise: {error}", file=sys.stderr)
+        return 1
+    for mode in trnoise.MODES:
+        print(f"trnoise {mode}: {sizing.density[mode] * 1e9:.2f} nV/rtHz for {sizing.noise_rms[mode] * 1e6:.1f} uV rms "
+              f"at the latch")
+    return 0
+
+
+BENCH_FIGURES = {
+    "burst": lambda folder: measure.burst_figures(folder)[0],
+    "enable": lambda folder: measure.enable_figures(folder)[0],
+    "false_fire": false_fire.figures,
+}
 
 
 def print_figures(bench: str, folder) -> int:
     try:
-        figures, _ = BENCH_FIGURES[bench](measure.run_folder(folder))
+        figures = BENCH_FIGURES[bench](measure.run_folder(folder))
         lines = [measure.format_figure(name, value) for name, value in figures.items()]
     except measure.MeasureError as error:
         print(f"tiara-sizer measure {bench}: {error}", file=sys.stderr)
