@@ -38,7 +38,9 @@ Sign-off needs the `signoff` command installed on the machine, which runs the ki
 
     signoff run signoff/pulse_detector.toml
 
-Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst and enable. The burst and enable decks write their waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
+Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst, enable and false_fire. The burst, enable and false_fire decks write their waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`, `false_fire`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
+
+The false_fire deck runs .noise from a differential and a common-mode source to the latch nodes, then calls `tiara-sizer trnoise --step S` in its run folder. That command reads the four spectra, sizes the deck's two trnoise sources so that the transient noise at the latch nodes equals what .noise predicts there, and writes an ngspice script that the deck sources before its 2 us transient. The signoff configuration also plants the halved-damping fault (tests/faults/halved_damping.py, a deliberate test bug applied to a copy of the built layout), which the false_fire row must catch.
 
 `tiara-sizer channel --design FILE [--corner NAME]` holds the signal path of a design (the devices that its topology names) to the channel-length rule: at the device's idle bias in the design, the kit's non-quasi-static model (rfmode=1) must give the real part of the transadmittance at 1.5 GHz within 10% of the quasi-static model's, at ss_hot by default. `tiara-sizer trigger --design FILE --amplitude MV` splits the decision time of a triggered latch into the latch node's first 0.1 V of fall, the trigger and the output stage, in runs under build/trigger.
 
