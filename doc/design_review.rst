@@ -29,17 +29,17 @@ First round
      - With a damping device halved, the output falls during settling and is already low when the false-fire window opens, so a count of crossings inside the window misses it.
      - high
      - Fires are the outputs already low at the window's start plus every falling edge inside it.
-     - The enable bench counts fires this way (test_measure.py, test_enable_counts_an_output_low_when_en_rises_and_every_fall), and the burst bench refuses a decision from an output already low at onset (test_output_already_low_at_onset_is_no_decision). The false-fire bench and the halved_damping fault come with the noise benches.
+     - The false-fire bench counts fires this way (test_false_fire.py, test_output_low_before_the_window_opens_is_a_fire and test_every_fall_inside_the_window_counts), as the enable bench does (test_measure.py, test_enable_counts_an_output_low_when_en_rises_and_every_fall). The halved_damping fault is caught by false_fire in the sign-off's faults check, through the re-arm that opens the bench rather than at idle (pulse_detector.rst, "The halved-damping fault").
    * - 4
      - Under a layout fault LVS fails and sign-off keeps only nets labelled in the top cell, so a bench that probes an unlabelled latch node crashes instead of catching the fault.
      - high
      - LP and LN, and every inner net that a bench probes, are labelled on metal in the top cell.
-     - test_layout.py, test_latch_nodes_are_labelled_on_their_own_metal_but_not_pins. The halved_damping fault run comes with the noise benches.
+     - test_layout.py, test_latch_and_trigger_nodes_are_labelled_on_their_own_metal_but_not_pins (LP, LN, TP and TN). The halved_damping fault runs the false-fire bench on the faulted extraction, where LVS fails, without an error at any corner.
    * - 5
      - Input-referred noise spread white over 10 GHz gives the latch two to four times the noise that .noise predicts, because the input-referred density rises above the latch node's pole.
      - high
      - The trnoise density makes the transient latch-node noise equal the .noise output there.
-     - Comes with the noise benches.
+     - The false-fire bench sizes its sources from .noise at the latch difference and common mode (test_trnoise.py, test_committed_spectra_match_the_hand_integration; test_false_fire_ngspice.py, test_latch_noise_matches_noise_analysis_within_10_percent). The sign-off run reaches 0.995 to 1.111 of the .noise rms, above it because of the pair's own square-law response (pulse_detector.rst, "False fire").
    * - 6
      - A wrong-length lookup scales a mirror and its reference alike, so the delay row passes, and a decision that never comes voids the run through a failed measure.
      - high
@@ -49,7 +49,7 @@ First round
      - trnoise does not repeat, and with the burst's net charge at 4 to 5 sigma of the noise charge the same commit passes or fails at random.
      - medium
      - The design keeps 7 sigma of noise margin at the latch node at every corner, and the false-fire bench prints the largest latch excursion.
-     - Comes with the equations and the noise benches.
+     - The false-fire bench prints the largest latch fall and the margin to the trip fall in sigma of .noise: 95 to 435 sigma over the corners, so the row does not hang on the trnoise draw (pulse_detector.rst, "False fire"). The equations' margin comes with the equations.
    * - 8
      - When every Optuna trial misses a row, best_trial raises, nothing is simulated, and an out-of-reach record has no best figure.
      - medium
@@ -59,7 +59,7 @@ First round
      - With 50 ps noise steps the false-fire bench needs about 37 minutes of sign-off on two cores before extraction, so CI overruns.
      - medium
      - Noise steps of 0.2 ns, no noise during settling, and the extracted run time measured and kept.
-     - The burst and enable benches draw the burst as a PWL source so that only the burst takes short steps (pulse_detector.rst gives their run time). The false-fire timing comes with the noise benches.
+     - The false-fire bench steps its noise at 0.2 ns, silent through the settling, and its extracted run time and the sign-off's are kept in pulse_detector.rst ("Run time").
    * - 10
      - With 2 um2 pair and damping devices the offset sigma is about 2.9 mV per side, and the worst side needs 17 mV of drive against about 9.5 mV from a lobe.
      - high
@@ -112,7 +112,7 @@ Second round
      - ngspice's linear trnoise interpolation weights the spectrum by sinc^4, so a node with a 0.18 ns time constant gets 0.64 of the variance that .noise predicts.
      - medium
      - The squared gain that sizes the density carries the weighting, and the source-alone transient matches .noise within 10% in rms.
-     - Comes with the noise benches.
+     - test_trnoise.py, test_the_hand_integration_tells_a_missing_weight_and_a_wrong_step (a missing weight moves the density by 5.7%, against the 0.5% that the sizing is held to), and test_false_fire_ngspice.py, test_latch_noise_matches_noise_analysis_within_10_percent at tt. At ss_cold the sign-off run reached 1.111 of .noise in the difference, outside the 10%.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -172,7 +172,7 @@ After attempts 1 and 2 of the topology study decided no 1 ns burst up to 240 mV,
      - Attempt 1 fires within 1 us at ff_cold with a damping ratio of 1.63, so the band is about 1.65 to 2, and a replica of 1 um by 2 um against a 4 um by 2 um pair device has one sigma of mismatch as wide as the band.
      - high
      - The damping ratio is set from a 2 us run at ff_cold and held over the corners and 4.5 sigma of mismatch, with the damping taken from the pair's own bias and no replica offset.
-     - Attempt 3 in 10 mismatch samples and in 2 us idle runs after EN rises at ff_cold and ss_cold (topology study). The false_fire rows come with the noise benches.
+     - Attempt 3 in 10 mismatch samples and in 2 us idle runs after EN rises at ff_cold and ss_cold (topology study). The false_fire row is met at every corner on the extracted netlist, and false_fire_mismatch is not: samples 12 and 30 fire in the re-arm (signoff/pending).
    * - 20
      - No pair area closes the offset budget of about 1 mV input-referred at 4.5 sigma, and a pair large enough puts a 2 GHz pole on the 1 kOhm source.
      - high
@@ -182,7 +182,7 @@ After attempts 1 and 2 of the topology study decided no 1 ns burst up to 240 mV,
      - The 9 to 10 sigma of a differential trigger count the pair's shot noise alone, and triode damping devices add 0.4 to 0.8 of it, which leaves 7 to 8 sigma against the 8.4 sigma needed.
      - high
      - Both options' budgets count every device's noise, and an option that cannot reach 8.4 sigma and close the offset budget is recorded as out of reach.
-     - Attempt 3's hand budget. The false_fire rows come with the noise benches.
+     - Attempt 3's hand budget, and the false-fire bench's margin in sigma of the latch node's noise, which counts every device that .noise counts.
    * - 22
      - At ss_hot attempts 1 and 2 give no held decision at any amplitude, so they stay tied above the threshold grid, and the pending rows' figures are not thresholds.
      - medium
