@@ -171,6 +171,6 @@ tests/faults/halved_damping.py, a deliberate test bug that the sign-off applies 
 Run time
 --------
 
-The false-fire bench dominates CI. A clean clone of commit 00b8ce2 ran the whole of .ci/run held to two cores (``taskset -c 0,1``) in 42 min 7 s of wall time on this machine, against the 60 minutes that CI may take. The tests took 4 min 26 s, and the sign-off's spec check took 1916 s. Idle, burst and enable take about 210 s of that, as before, which leaves about 92 s of wall time on each core for each of the 37 false-fire runs on the extracted netlist. The faults check took 329 s for the seven false-fire runs on the faulted layout. Most of a false-fire run is the 2 us transient, in which every 0.2 ns trnoise sample is a breakpoint that ngspice steps up to in four or five steps, 46,000 points in all. With all eight cores, the sign-off alone took 10 min 8 s on commit b46d834.
+The false-fire bench dominates CI. A clean clone of commit 00b8ce2 ran the whole of .ci/run held to two cores (``taskset -c 0,1``) in 42 min 7 s of wall time on this machine, against the 60 minutes that CI may take. The tests took 4 min 26 s, and the sign-off's spec check took 1916 s. Idle, burst and enable take about 210 s of that, as before, which leaves about 92 s of wall time on each core for each of the 37 false-fire runs on the extracted netlist. The faults check took 329 s for the seven false-fire runs on the faulted layout. The sign-off as a whole took about 38 minutes of the run, three more than the 35 minutes that the plan's CI budget gives it, while the whole run stayed 18 minutes inside its 60. Most of a false-fire run is the 2 us transient, in which every 0.2 ns trnoise sample is a breakpoint that ngspice steps up to in four or five steps, 46,000 points in all. With all eight cores, the sign-off alone took 10 min 8 s on commit b46d834.
 
 An earlier clean clone, of commit 94a1faa (the layout and benches of 96625dd, before the false-fire bench), ran .ci/run on two cores in 6 min 10 s. The threshold runs of the tables above are not part of CI.
