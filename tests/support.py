@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from tiara_sizer import topology
+from tiara_sizer import threshold, topology
 
 REPO = Path(__file__).resolve().parents[1]
 DESIGN = REPO / "designs" / "pulse_detector.toml"
@@ -45,8 +45,6 @@ def bench_run(deck_name, netlist: Path, folder: Path, corner="tt", edit=lambda t
     The models, temperature and parameters that sign-off would add go under the title line, and
     $ROOT is the repository, as sign-off gives it.
     """
-    from tiara_sizer import threshold
-
     found = threshold.load_corners(REPO / "signoff" / "pulse_detector.limits.toml")[corner]
     simulator = threshold.Simulator(PDK_ROOT)
     title, body = edit((REPO / "benches" / deck_name).read_text()).split("\n", 1)

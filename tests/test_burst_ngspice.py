@@ -1,14 +1,9 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from support import FIRST_CUT, PDK_ROOT, REPO
+from support import FIRST_CUT, bench_run
 from tiara_sizer import design, measure, schematic
-
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # ngspice's own measures of the same run, beside the deck's control script
 CHECKS = """\
@@ -30,28 +25,14 @@ def test_burst_figures_match_ngspice_measures(tmp_path, xschem):
     schematic.write(design.load(FIRST_CUT), out, "tests/cases/first_cut.toml")
     xschem("-n", "-s", "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(out), str(out / "pulse_detector.sch"))
 
-    deck = (REPO / "benches" / "burst.sp").read_text()
-    deck = deck.replace(".param amplitude=30m", ".param amplitude=480m")
-    deck = deck.replace(".endc", CHECKS + ".endc")
-    title, body = deck.split("\n", 1)
-    header = [
-        title,
-        f".lib {MODELS}/models/cornerMOSlv.lib mos_tt",
-        ".temp 27",
-        ".param vdd=1.2 iref=100n",
-        f".include {out}/pulse_detector.spice",
-    ]
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / "run.sp").write_text("\n".join(header) + "\n" + body)
-    shutil.copy(MODELS / ".spiceinit", run / ".spiceinit")
+    def edit(text):
+        return text.replace(".param amplitude=30m", ".param amplitude=480m").replace(".endc", CHECKS + ".endc")
 
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    checks = dict(re.findall(r"^(check_\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    assert len(checks) == 4, result.stdout
+    run = tmp_path / "run"
+    bench_run("burst.sp", out / "pulse_detector.spice", run, edit=edit)
+    log = (run / "run.log").read_text()
+    checks = dict(re.findall(r"^(check_\w+) = (\S+)$", log, re.MULTILINE))
+    assert len(checks) == 4, log
 
     figures, decisions = measure.burst_figures(run)
 

@@ -221,3 +221,10 @@ def test_report_with_a_missing_figure_is_refused(tmp_path):
     (tmp_path / trnoise.REPORT).write_text("density_diff = 1e-7\ndensity_common = 1e-7\nstep = 2e-10\njoint = 1\n")
     with pytest.raises(trnoise.NoiseError, match="missing noise_rms_diff, noise_rms_common"):
         trnoise.read_report(tmp_path)
+
+
+def test_report_with_joint_out_of_range_is_refused(tmp_path):
+    (tmp_path / trnoise.REPORT).write_text("density_diff = 1e-7\ndensity_common = 1e-7\nnoise_rms_diff = 1e-3\n"
+                                           "noise_rms_common = 1e-3\nstep = 2e-10\njoint = 2\n")
+    with pytest.raises(trnoise.NoiseError, match="joint out of range"):
+        trnoise.read_report(tmp_path)
