@@ -12,10 +12,10 @@ def test_reads_the_pulse_detector():
     assert loaded.cell == "pulse_detector"
     assert loaded.ibias_na == 100.0
     assert loaded.path == DESIGN
-    assert loaded.topology is topology.TRIGGERED_LATCH
-    assert list(loaded.devices) == [connection.name for connection in topology.TRIGGERED_LATCH.devices]
+    assert loaded.topology is topology.DECOUPLED_TRIGGERED_LATCH
+    assert list(loaded.devices) == [connection.name for connection in topology.DECOUPLED_TRIGGERED_LATCH.devices]
 
-    for connection in topology.TRIGGERED_LATCH.devices:
+    for connection in topology.DECOUPLED_TRIGGERED_LATCH.devices:
         device = loaded.devices[connection.name]
         assert (device.name, device.kind, device.drain, device.gate, device.source, device.bulk) == (
             connection.name, connection.kind, connection.drain, connection.gate, connection.source, connection.bulk
@@ -27,14 +27,26 @@ def test_reads_the_pulse_detector():
     assert pair.finger_w == 1.0
 
 
-def test_the_detector_is_the_chosen_attempt_with_its_switch_split_for_the_layout():
+def test_the_detector_is_the_chosen_attempt_with_its_switch_split_and_its_damping_bias_decoupled():
     chosen = design.load(REPO / "designs" / "study" / "triggered_latch.toml").devices
     detector = design.load(DESIGN).devices
-    assert detector.keys() == chosen.keys()
-    changed = {name for name in detector if detector[name] != chosen[name]}
+    assert detector.keys() - chosen.keys() == {"damping_decap"}
+    assert chosen.keys() <= detector.keys()
+    changed = {name for name in chosen if detector[name] != chosen[name]}
     assert changed == {"boost_switch"}
     switch = detector["boost_switch"]
     assert (switch.w, switch.fingers, switch.finger_w) == (1.2, 2, detector["boost_p"].finger_w)
+    decap = detector["damping_decap"]
+    assert (decap.kind, decap.drain, decap.gate, decap.source, decap.bulk) == ("pmos", "VDD", "VBP", "VDD", "VDD")
+
+
+def test_the_detector_adds_only_the_capacitor_to_the_third_attempts_connections():
+    chosen = [(title, connections) for title, connections in topology.TRIGGERED_LATCH.groups]
+    detector = [(title, connections) for title, connections in topology.DECOUPLED_TRIGGERED_LATCH.groups]
+    assert [title for title, _ in detector] == [title for title, _ in chosen]
+    for (_, ours), (_, theirs) in zip(detector, chosen):
+        assert [connection for connection in ours if connection.name != "damping_decap"] == list(theirs)
+    assert topology.DECOUPLED_TRIGGERED_LATCH.nets() == topology.TRIGGERED_LATCH.nets()
 
 
 @pytest.mark.parametrize("path", STUDY, ids=[path.stem for path in STUDY])

@@ -253,6 +253,33 @@ def test_a_via_on_a_stub_leaves_the_stub_to_enclose_it():
     assert metal1.is_empty() and metal2.bbox().width() == floorplan.PAD
 
 
+def test_the_damping_bias_capacitor_sits_in_a_tongue_of_region_c_well(layout):
+    _, loaded = layout
+    plan = floorplan.Floorplan(design.load(DESIGN))
+    plan.draw()
+    wells = region(loaded, rules.NWELL)
+    damping = plan.y["damping_low"]
+    gates = (region(loaded, rules.ACTIV) & region(loaded, rules.GATPOLY)).each()
+    decap = [gate for gate in gates if gate.bbox().width() == 2000]
+    assert len(decap) == 1
+    gate = decap[0].bbox()
+    assert gate.height() == 4000 and gate.right < 0 and gate.top < damping
+    # one NWell holds the capacitor and the damping rows, so the tongue is tied with region C
+    holding = [well for well in wells.each() if well.bbox().contains(gate.center())]
+    assert len(holding) == 1 and holding[0].bbox().contains(db.Point(0, damping))
+
+
+def test_the_capacitor_corner_holds_one_finger_and_keeps_clear_of_region_d(tmp_path):
+    fingered = DESIGN.read_text().replace("[devices.damping_decap]\nw = 4.0\nl = 2.0\nfingers = 1",
+                                          "[devices.damping_decap]\nw = 4.0\nl = 2.0\nfingers = 2")
+    with pytest.raises(primitives.LayoutError, match="the corner beside region D holds a single finger"):
+        floorplan.write(design.load(write_design(tmp_path, fingered)), tmp_path / "fingered.gds")
+    longer = DESIGN.read_text().replace("[devices.damping_decap]\nw = 4.0\nl = 2.0",
+                                        "[devices.damping_decap]\nw = 4.0\nl = 2.5")
+    with pytest.raises(primitives.LayoutError, match="damping_decap: its NWell comes within 310 nm of the pair"):
+        floorplan.write(design.load(write_design(tmp_path, longer)), tmp_path / "longer.gds")
+
+
 # command line
 
 def test_layout_command_refuses_a_missing_design(tmp_path, capsys):

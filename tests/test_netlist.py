@@ -28,7 +28,7 @@ def test_xschem_netlists_the_schematic(tmp_path, xschem):
         for device in loaded.devices.values()
     )
     devices = sorted(line for line in lines if line.startswith("XM"))
-    assert len(devices) == len(loaded.topology.devices) == 39
+    assert len(devices) == len(loaded.topology.devices) == 40
     assert devices == expected
 
 

@@ -53,12 +53,12 @@ def test_the_case_is_what_its_generator_writes():
     assert generator.text() == BASE
 
 
-def test_the_budgets_name_nets_of_the_triggered_latch_and_the_case_has_them_all():
+def test_the_budgets_name_nets_of_the_detector_and_the_case_has_them_all():
     nets = parasitics.read(NETLIST).nets
     named = parasitics.named_nets()
 
-    assert named <= topology.TRIGGERED_LATCH.nets()
-    assert nets == topology.TRIGGERED_LATCH.nets()
+    assert named <= topology.DECOUPLED_TRIGGERED_LATCH.nets()
+    assert nets == topology.DECOUPLED_TRIGGERED_LATCH.nets()
 
 
 def test_the_case_holds_every_budget():

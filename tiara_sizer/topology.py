@@ -187,6 +187,22 @@ OFFSET_SERVO = Topology(
     ),
 )
 
+TRIGGERED_BIAS = ("bias and replica", (
+    Connection("bias_diode", "nmos", "IBIAS", "IBIAS", "BE", "VSS"),
+    Connection("bias_enable", "nmos", "BE", "VDD", "VSS", "VSS"),
+    Connection("input_bias_p", "nmos", "INP", "VDD", "IBIAS", "VSS"),
+    Connection("input_bias_n", "nmos", "INN", "VDD", "IBIAS", "VSS"),
+    Connection("replica", "nmos", "VBP", "IBIAS", "BE", "VSS"),
+    Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
+))
+
+TRIGGER_OUTPUTS = ("output stage", (
+    Connection("output_up_p", "pmos", "OUTP", "TP", "VDD", "VDD"),
+    Connection("output_down_p", "nmos", "OUTP", "TP", "VSS", "VSS"),
+    Connection("output_up_n", "pmos", "OUTN", "TN", "VDD", "VDD"),
+    Connection("output_down_n", "nmos", "OUTN", "TN", "VSS", "VSS"),
+))
+
 # The third study attempt: a damped latch whose falling node switches on a trigger,
 # and the trigger's current pulls that node the rest of the way down. The latch keeps
 # the reference latch's steering (pair, source link, cross-coupled NMOS) but not its
@@ -229,24 +245,32 @@ TRIGGERED_LATCH = Topology(
             Connection("reset_trigger_p", "nmos", "TP", "RSTX", "VSS", "VSS"),
             Connection("reset_trigger_n", "nmos", "TN", "RSTX", "VSS", "VSS"),
         )),
-        ("bias and replica", (
-            Connection("bias_diode", "nmos", "IBIAS", "IBIAS", "BE", "VSS"),
-            Connection("bias_enable", "nmos", "BE", "VDD", "VSS", "VSS"),
-            Connection("input_bias_p", "nmos", "INP", "VDD", "IBIAS", "VSS"),
-            Connection("input_bias_n", "nmos", "INN", "VDD", "IBIAS", "VSS"),
-            Connection("replica", "nmos", "VBP", "IBIAS", "BE", "VSS"),
-            Connection("damping_diode", "pmos", "VBP", "VBP", "VDD", "VDD"),
-        )),
-        ("output stage", (
-            Connection("output_up_p", "pmos", "OUTP", "TP", "VDD", "VDD"),
-            Connection("output_down_p", "nmos", "OUTP", "TP", "VSS", "VSS"),
-            Connection("output_up_n", "pmos", "OUTN", "TN", "VDD", "VDD"),
-            Connection("output_down_n", "nmos", "OUTN", "TN", "VSS", "VSS"),
-        )),
+        TRIGGERED_BIAS,
+        TRIGGER_OUTPUTS,
     ),
 )
 
-TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT, REFERENCE_LATCH, OFFSET_SERVO, TRIGGERED_LATCH)}
+# The detector: the third attempt with a PMOS capacitor from the damping bias to VDD.
+# A reset pulls the fallen latch node up by a full VDD, and the damping devices'
+# gate-drain capacitance carries that step onto VBP (about 130 mV at tt without the
+# capacitor). The damping current then sags for some 20 ns after the reset, while the
+# latch nodes are still settling, and in mismatch sample 30 one node fell past its
+# trip level. The capacitor holds the kick to about a seventh. Its gate sits about a
+# threshold below VDD, so the capacitance is that of a device near inversion and
+# follows the corner.
+DECOUPLED_TRIGGERED_LATCH = Topology(
+    name="decoupled_triggered_latch",
+    about="the burst-triggered latch with its damping bias decoupled to VDD against the reset's kick",
+    signal_path=PAIR_AND_STEERING,
+    trigger_nodes=("TP", "TN"),
+    groups=TRIGGERED_LATCH.groups[:-2] + (
+        (TRIGGERED_BIAS[0], TRIGGERED_BIAS[1] + (Connection("damping_decap", "pmos", "VDD", "VBP", "VDD", "VDD"),)),
+        TRIGGER_OUTPUTS,
+    ),
+)
+
+TOPOLOGIES = {topology.name: topology for topology in (FIRST_CUT, REFERENCE_LATCH, OFFSET_SERVO, TRIGGERED_LATCH,
+                                                      DECOUPLED_TRIGGERED_LATCH)}
 
 
 def get(name: str) -> Topology:

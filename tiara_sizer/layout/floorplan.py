@@ -8,7 +8,7 @@ import klayout.db as db
 from . import primitives, rules
 from .primitives import LayoutError, snap
 
-FLOORPLANNED = ("triggered_latch",)
+FLOORPLANNED = ("decoupled_triggered_latch",)
 
 WIRE = rules.METAL_WIDTH  # signal wires on every metal
 BAR = 220  # supply and bias bars on Metal1
@@ -22,6 +22,7 @@ METAL1_WIDE_SPACE = 230  # M1.e: beside a head wire wider than 0.3 um
 ROW_GAP = 660  # heads of one row to the lowest shape of the row above, with a bar between
 WELL_GAP = 1100  # the same across an NWell edge
 CLEAR_GAP = 400  # the same with no bar between
+TIE_GAP = 220  # between two stretches of one tie column: Act.b, and Cnt.b between their end contacts
 CROSS_OFFSET = 460  # a cross-coupling bar above the head row, clear of the landing pads
 LANDING = 400  # a cross-coupled gate's via stack sits this far inward of its head
 BOTTOM = 0
@@ -241,9 +242,11 @@ class Floorplan:
 
     Region D (substrate) holds the input bias, the enable switch, the pair, the
     source link and the cross-coupled NMOS, region C (NWell) the damping, reset
-    and trigger PMOS, region B (substrate) the boosters with their switch, the
-    bias devices, the trigger's sink, inhibit and reset, and the output NMOS,
-    region A (NWell) the output and logic PMOS and region L the logic NMOS.
+    and trigger PMOS, with the damping bias's capacitor in a tongue of its NWell
+    down the left side of region D, region B (substrate) the boosters with their
+    switch, the bias devices, the trigger's sink, inhibit and reset, and the
+    output NMOS, region A (NWell) the output and logic PMOS and region L the
+    logic NMOS.
     """
 
     def __init__(self, design):
@@ -277,6 +280,7 @@ class Floorplan:
             "damping": mirrored_pair(canvas, "damping", *damping, dummies=True, contacts=damping_contacts),
             "reset": single(canvas, devices["reset_p"], reverse=True, contacts=[False]),
             "damping_diode": single(canvas, devices["damping_diode"], reverse=True),
+            "decap": single(canvas, devices["damping_decap"]),
             "trigger": single(canvas, devices["trigger_p"], reverse=True),
             "latch_low": primitives.mos(canvas.drawing, "boost_and_switch", "nmos", nm(devices["boost_p"].finger_w),
                                         [nm(devices["boost_p"].l), nm(devices["boost_switch"].l)], ["TP", "RSTB"],
@@ -436,6 +440,7 @@ class Floorplan:
 
         # the link's gate takes VDD from the damping rows' middle supply drain
         self.link_head = (0, link.head_y)
+        self.region_d_rows = {"pair": pair, "link": link, "cross": cross}
 
     def cross_couple(self, placed, x_trunk, trunk_metal):
         """Each half's trunk to the other half's gate, on Metal3 above and below the heads."""
@@ -508,6 +513,36 @@ class Floorplan:
         c.wire(1, [(X_LP, trigger.head_y), (trigger.gate(0), trigger.head_y)], both=True, width=HEAD_WIRE)
         self.tp_bottom = trigger.contact_y
         self.region_c_span = (rows[0].y + activ(self.strip["damping"])[0], trigger.y + activ(trigger.strip)[1])
+        self.decap(rows[0])
+
+    def decap(self, damping):
+        """The damping bias's capacitor beside region D, under the left end of the damping rows.
+
+        Region D is narrow there, so the capacitor takes that corner instead of a row of
+        its own, which would lengthen the latch nodes' trunks. Its NWell is a tongue of
+        region C's, tied by its own stretch of the left NWell tie column.
+        """
+        c = self.canvas
+        strip = self.strip["decap"]
+        if len(strip.gates) != 1:
+            raise LayoutError("damping_decap: the corner beside region D holds a single finger")
+        left = -X_NTAP + rules.PSD_SPACE_NACTIV_NWELL + rules.PSD_ENCLOSE_PACTIV_NWELL
+        top = damping.y + self.strip["damping"].low - CLEAR_GAP
+        placed = c.place(strip, left, top - strip.high)
+        well_right = left + strip.width + rules.NWELL_ENCLOSE_PACTIV
+        well_low = placed.y - rules.NWELL_ENCLOSE_PACTIV
+        for name, row in self.region_d_rows.items():
+            ends = sorted(row.at(edge) for edge in activ(row.strip))
+            if row.span[0] < well_right + rules.NWELL_SPACE_NACTIV and ends[1] > well_low - rules.NWELL_SPACE_NACTIV:
+                raise LayoutError(f"damping_decap: its NWell comes within {rules.NWELL_SPACE_NACTIV} nm of the {name}")
+        self.decap_well = (well_right, well_low)
+
+        # both diffusions to the tie column on Metal1 across the gate
+        middle = placed.y + snap(strip.finger_w / 2)
+        c.wire(1, [(-X_NTAP, middle), (placed.diffusion(1), middle)])
+        # the gate's head to the damping bias's trunk
+        c.wire(2, [(X_VBP, damping.head_y), (X_VBP, placed.head_y), (placed.gate(0), placed.head_y)])
+        c.via(placed.gate(0), placed.head_y, 1, 2)
 
     # region B
 
@@ -732,6 +767,15 @@ class Floorplan:
                 x0, x1 = sorted((sign * X_NTAP, sign * (X_NTAP + tie)))
                 primitives.tap(c.drawing, c.top, "ntap", x0, low + rules.NWELL_ENCLOSE_NTAP, x1,
                                high - rules.NWELL_ENCLOSE_NTAP)
+
+        # the tongue of region C's NWell round the damping bias's capacitor, with its own stretch of the left tie
+        # column, clear of region C's stretch by more than the Activ space
+        right, low = self.decap_well
+        c.box(rules.NWELL, -well_x, low, right, spans[0][0] - rules.NWELL_ENCLOSE_PACTIV)
+        tie_low, tie_high = low + rules.NWELL_ENCLOSE_NTAP, spans[0][0] - rules.NWELL_ENCLOSE_PACTIV + \
+            rules.NWELL_ENCLOSE_NTAP - TIE_GAP
+        primitives.tap(c.drawing, c.top, "ntap", -(X_NTAP + tie), tie_low, -X_NTAP, tie_high)
+        c.via(-X_VDD, snap((tie_low + tie_high) / 2), 1, 2)
 
         # substrate ties of regions D and B at both sides, and along the top
         region_d = (self.bar_y["enable"] - BAR // 2, spans[0][0] - rules.NWELL_ENCLOSE_PACTIV - rules.NWELL_SPACE_PTAP)
