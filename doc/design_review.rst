@@ -172,7 +172,7 @@ After attempts 1 and 2 of the topology study decided no 1 ns burst up to 240 mV,
      - Attempt 1 fires within 1 us at ff_cold with a damping ratio of 1.63, so the band is about 1.65 to 2, and a replica of 1 um by 2 um against a 4 um by 2 um pair device has one sigma of mismatch as wide as the band.
      - high
      - The damping ratio is set from a 2 us run at ff_cold and held over the corners and 4.5 sigma of mismatch, with the damping taken from the pair's own bias and no replica offset.
-     - Attempt 3 in 10 mismatch samples and in 2 us idle runs after EN rises at ff_cold and ss_cold (topology study). The false_fire row is met at every corner on the extracted netlist, and false_fire_mismatch is not: samples 12 and 30 fire in the re-arm (signoff/pending).
+     - Attempt 3 in 10 mismatch samples and in 2 us idle runs after EN rises at ff_cold and ss_cold (topology study). The false_fire and false_fire_mismatch rows on the extracted netlist, met at every corner and in the 30 samples since the damping bias's capacitor stopped samples 12 and 30 from firing in the re-arm, and a further draw of 100 samples (pulse_detector.rst, "Samples 12 and 30, and the damping bias's capacitor" and "The further draw").
    * - 20
      - No pair area closes the offset budget of about 1 mV input-referred at 4.5 sigma, and a pair large enough puts a 2 GHz pole on the 1 kOhm source.
      - high

@@ -1,7 +1,7 @@
 Pulse detector
 ==============
 
-The detector is the burst-triggered latch that the topology study chose (attempt 3 in doc/topology_study.rst, which gives its reasoning, its hand budget and its sizing). designs/pulse_detector.toml holds it with the study's sizes, except that the boosters' common source switch is two fingers of 0.6 um instead of one of 1.0 um, so that each half of the layout holds one finger beside its booster in one strip. It holds its idle current at every corner and keeps its wiring within the layout's budgets, but it decides no 30 mV burst, on the schematic or after extraction. After extraction no output fires in 2 us of idle noise at any corner, but two of the 30 mismatch samples fire when the reset re-arms them from a held decision.
+The detector is the burst-triggered latch that the topology study chose (attempt 3 in doc/topology_study.rst, which gives its reasoning, its hand budget and its sizing). designs/pulse_detector.toml holds it with the study's sizes, with two changes. The boosters' common source switch is two fingers of 0.6 um instead of one of 1.0 um, so that each half of the layout holds one finger beside its booster in one strip. And a PMOS capacitor (one finger of 4 um by 2 um, about 80 fF) joins the damping devices' gate bias VBP to VDD, so that the reset's kick on VBP cannot weaken the damping while the latch re-arms (the topology decoupled_triggered_latch; "Samples 12 and 30, and the damping bias's capacitor" below). It holds its idle current at every corner and keeps its wiring within the layout's budgets, but it decides no 30 mV burst, on the schematic or after extraction. After extraction no output fires in 2 us of idle noise at any corner, in the 30 mismatch samples of the sign-off or in a further draw of 100 samples. Before the capacitor, two of the 30 samples fired when the reset re-armed them from a held decision.
 
 A damped latch senses the burst. The input pair's drains feed the sources of a cross-coupled NMOS pair and are joined by a source link, so the falling latch node draws both pair currents, and damping PMOS hold both latch nodes near VDD at idle. Each latch node drives the gate of a trigger PMOS whose drain (the trigger node TP or TN) a sink holds near ground. Once a latch node has fallen by about a PMOS threshold, its trigger node rises and switches on a booster that pulls the same latch node to ground, the trigger nodes inhibit each other, and an inverter off the trigger node drives the output low. RST, or EN low, pulls both latch nodes up and both trigger nodes down.
 
@@ -28,16 +28,16 @@ Layout
 .. image:: pulse_detector_layout.png
    :width: 350
 
-The rows run from the inputs at the bottom to the outputs and the reset logic at the top (21.96 um by 35.83 um, 787 um2). From the bottom: the input bias devices, whose far ends share a bar along the bottom edge, the enable switch, the input pair (one strip whose two devices meet on a shared source, with a dummy at each end), the source link and the cross-coupled NMOS. Above them an NWell holds the damping PMOS in two rows that face each other with their gate heads joined, and a row with the reset and trigger PMOS. Above the NWell are the boosters with their switch, the trigger's sinks, inhibit and reset NMOS, and the output NMOS, then a second NWell with the output PMOS and the logic PMOS, and the logic NMOS under the top tie. The bias devices sit left of the boosters.
+The rows run from the inputs at the bottom to the outputs and the reset logic at the top (21.96 um by 35.83 um, 787 um2). From the bottom: the input bias devices, whose far ends share a bar along the bottom edge, the enable switch, the input pair (one strip whose two devices meet on a shared source, with a dummy at each end), the source link and the cross-coupled NMOS. Above them an NWell holds the damping PMOS in two rows that face each other with their gate heads joined, and a row with the reset and trigger PMOS. A tongue of that NWell reaches down the left side of the pair, the source link and the cross-coupled NMOS, where region D is narrow, and holds the damping bias's capacitor with its own stretch of the left NWell tie. Its gate meets VBP's trunk beside the damping rows, and its diffusions reach the tie on Metal1. A row of its own between the cross-coupled NMOS and the damping rows was tried first. It lengthened the latch trunks by 2.4 um, and LP and LN reached 3.25 and 3.28 fF against their 3 fF budget (``tiara-sizer parasitics --check`` on that layout, not kept). Above the NWell are the boosters with their switch, the trigger's sinks, inhibit and reset NMOS, and the output NMOS, then a second NWell with the output PMOS and the logic PMOS, and the logic NMOS under the top tie. The bias devices sit left of the boosters.
 
-Each latch half is one column of strips, the mirror image of the other about the vertical axis. A latch node runs on a Metal2 trunk 1.4 um from the axis, from the cross-coupled NMOS to its booster, and lands directly on the drains of the cross-coupled NMOS, the reset PMOS and the booster. The trigger node has its own trunk 2.43 um from the axis, from the trigger PMOS up to the output stage, so the two trunks run side by side only between the trigger and the booster. The cross-coupled gates are fed across the axis on Metal3, one bar above the gate heads and one at the contact row. RSTB runs down the axis on Metal4 from the NOR to the reset PMOS, with the boosters' switch and the reset PMOS gated from GatPoly bars that cross the axis, and RSTX comes down the axis on Metal3 to the trigger's reset. EN runs down both sides to the enable switch, so it never passes the cross-coupled pair on the axis. The only parts near the latch that are not mirrored are the bias devices and the damping diode, whose nets do not switch.
+Each latch half is one column of strips, the mirror image of the other about the vertical axis. A latch node runs on a Metal2 trunk 1.4 um from the axis, from the cross-coupled NMOS to its booster, and lands directly on the drains of the cross-coupled NMOS, the reset PMOS and the booster. The trigger node has its own trunk 2.43 um from the axis, from the trigger PMOS up to the output stage, so the two trunks run side by side only between the trigger and the booster. The cross-coupled gates are fed across the axis on Metal3, one bar above the gate heads and one at the contact row. RSTB runs down the axis on Metal4 from the NOR to the reset PMOS, with the boosters' switch and the reset PMOS gated from GatPoly bars that cross the axis, and RSTX comes down the axis on Metal3 to the trigger's reset. EN runs down both sides to the enable switch, so it never passes the cross-coupled pair on the axis. The only parts near the latch that are not mirrored are the bias devices, the damping diode and the damping bias's capacitor, whose nets do not switch.
 
 The wiring budgets are the plan's, with the trigger nodes in place of the first cut's trip stage nodes. The table BUDGETS in tiara_sizer/parasitics.py holds them, and ``tiara-sizer parasitics --check`` reads them against the extracted netlist. Against the first cut's generic channel routing, the wiring changed as below. The first cut's figures come from ``signoff run signoff/pulse_detector.toml --only drc,lvs,pex`` on commit a596fdc, the last with the first cut as the detector. The detector's come from the sign-off run under "Results". Both sets were read with ``tiara-sizer parasitics``.
 
 ==========================  ===============  ===============  =========================
 Net or pair                 First cut        Detector         Budget
 ==========================  ===============  ===============  =========================
-LP, LN total                16.86, 20.77 fF  2.91, 2.96 fF    3 fF each
+LP, LN total                16.86, 20.77 fF  2.92, 2.95 fF    3 fF each
 LP to LN                    3.24 fF          0.42 fF          0.5 fF
 RSTB to LP, LN              0.45, 2.87 fF    0.045, 0.039 fF  within 0.02 fF
 RST to LP, LN               0.16, 1.49 fF    0.000, 0.000 fF  within 0.02 fF
@@ -46,10 +46,10 @@ RST to INP, INN             3.56, 0.004 fF   0.000, 0.000 fF  0.5 fF each
 IBIAS to INP, INN           0.72, 16.09 fF   0.037, 0.035 fF  within 0.2 fF
 EN to IBIAS                 5.96 fF          0.27 fF          0.5 fF
 INP, INN total              36.4, 39.2 fF    1.42, 1.42 fF    within 0.3 fF
-DP, DN total                8.19, 7.67 fF    1.07, 1.08 fF    within 0.3 fF
+DP, DN total                8.19, 7.67 fF    1.08, 1.08 fF    within 0.3 fF
 ==========================  ===============  ===============  =========================
 
-The check holds all 220 items. The closest to their budgets are LN's total (2.956 fF), LP to LN (0.422 fF), EN to IBIAS (0.271 fF), the coupling of the trigger nodes to BE (0.120 fF apart) and FS into the latch nodes (0.009 fF apart).
+The check holds all 220 items. The closest to their budgets are LN's total (2.954 fF), LP to LN (0.422 fF), EN to IBIAS (0.271 fF), the coupling of the trigger nodes to BE (0.120 fF apart) and FS into the latch nodes (0.009 fF apart).
 
 The kit's Magic extraction rules give 31 to 40 aF of fringe for every micron of a wire's edge on Metal1 to Metal3, against 18 aF/um2 of area on Metal2, so a latch node's wiring is set by the length of its edges, and a higher metal barely helps. The layout reached the budget in the steps below, each measured with ``signoff run signoff/pulse_detector.toml --only drc,lvs,pex`` and ``tiara-sizer parasitics`` on its own layout.
 
@@ -68,6 +68,8 @@ both damping rows supplied from the trigger row's bar across the joined heads   
 reset PMOS as mirrored strips with their drains under the latch trunks           2.99 fF   3.03 fF
 narrower supply bars and row gaps                                                2.98 fF   3.02 fF
 no Metal1 pad on a via that lands on a drain's stub                              2.91 fF   2.96 fF
+damping bias's capacitor in a row under the damping rows (not kept)              3.25 fF   3.28 fF
+damping bias's capacitor in a tongue of the NWell beside region D instead        2.92 fF   2.95 fF
 ===============================================================================  ========  ========
 
 Testbenches
@@ -106,67 +108,100 @@ The burst is a sine drawn as a PWL source with 48 points a period, whose corners
 Results
 -------
 
-The runs are on commit 96625dd. The sign-off run is ``signoff run signoff/pulse_detector.toml`` (signoff 1.6c) in .ci/run on a clean clone, on the extracted netlist. The schematic runs are ``signoff sim signoff/pulse_detector.toml idle burst enable --schematic --samples 10``. The thresholds come from ``tiara-sizer threshold`` on the schematic and ``tiara-sizer threshold --netlist build/signoff/pulse_detector/netlists/pulse_detector.spice`` on the same run's extraction, at the seven corners. The excursion is the latch's movement for a 30 mV burst, the smaller of the two signs. No 30 mV burst is decided at any corner on either netlist, so polarity is 0 and every decision time is the 20 ns window.
+The runs are on commit 4cbb7d4, the detector with its damping bias's capacitor. The sign-off run is ``signoff run signoff/pulse_detector.toml`` (signoff 1.6c) on the extracted netlist. The schematic runs are ``signoff sim signoff/pulse_detector.toml idle burst --schematic --samples 10``. The thresholds come from ``tiara-sizer threshold`` on the schematic and ``tiara-sizer threshold --netlist`` on the sign-off run's extraction, at the seven corners. The excursion is the latch's movement for a 30 mV burst, the smaller of the two signs. No 30 mV burst is decided at any corner on either netlist, so polarity is 0 and every decision time is the 20 ns window. The same table for commit 96625dd, before the capacitor, had excursions within 0.05 mV of these, burst thresholds 3 to 6% higher (601.9 and 676.4 mV at ss_hot), step thresholds 0.7 to 6.4% higher, and idle currents within 0.012 uA. The idle bench averages from 100 to 200 ns after its reset, and the two largest idle differences are settling in that window: at fs_cold on the extracted netlist the capacitor's slow tail (below) reads 12 nA high, and at ff_cold on the schematic the design before the capacitor read 0.957 uA against the 0.945 uA that it reaches after 3 us (plain ngspice, not kept), while the design with the capacitor reads 0.945 uA in both windows.
 
 =========  ===============  ===============  ===============  ==================  ==================
 Corner     Idle current     Excursion        Excursion        Burst threshold     Step threshold
            (extracted,      (schematic)      (extracted)      (schematic,         (schematic,
            schematic)                                         extracted)          extracted)
 =========  ===============  ===============  ===============  ==================  ==================
-tt         0.764, 0.763 uA  2.50 mV          1.68 mV          445.8, 497.3 mV     119.8, 126.2 mV
-ss_hot     0.656, 0.661 uA  1.79 mV          1.10 mV          601.9, 676.4 mV     148.6, 158.2 mV
-ss_cold    0.487, 0.487 uA  1.93 mV          1.24 mV          420.0, 473.0 mV     103.0, 112.5 mV
-ff_hot     1.567, 1.567 uA  3.74 mV          2.66 mV          475.3, 520.3 mV     129.3, 135.9 mV
-ff_cold    0.945, 0.957 uA  3.60 mV          2.56 mV          346.9, 384.4 mV     103.0, 107.3 mV
-sf_hot     0.733, 0.733 uA  1.88 mV          1.18 mV          542.3, 603.8 mV     145.1, 151.2 mV
-fs_cold    0.857, 0.867 uA  3.40 mV          2.37 mV          375.9, 421.9 mV     102.5, 109.0 mV
+tt         0.764, 0.763 uA  2.50 mV          1.68 mV          422.3, 476.2 mV     115.7, 120.8 mV
+ss_hot     0.656, 0.661 uA  1.79 mV          1.10 mV          574.2, 655.3 mV     142.4, 153.8 mV
+ss_cold    0.487, 0.487 uA  1.93 mV          1.24 mV          400.3, 454.2 mV     97.8, 105.3 mV
+ff_hot     1.567, 1.567 uA  3.74 mV          2.66 mV          447.2, 496.4 mV     128.4, 134.6 mV
+ff_cold    0.945, 0.945 uA  3.55 mV          2.56 mV          326.2, 365.6 mV     100.8, 104.5 mV
+sf_hot     0.733, 0.738 uA  1.89 mV          1.18 mV          514.7, 584.1 mV     140.7, 148.6 mV
+fs_cold    0.869, 0.867 uA  3.40 mV          2.41 mV          353.9, 400.3 mV     98.8, 104.0 mV
 =========  ===============  ===============  ===============  ==================  ==================
 
-The idle current after extraction agrees with the schematic's within 1.3% at every corner, and its worst, 1.567 uA at ff_hot, is under the 2 uA limit. The wiring costs the burst what the budget allows. The latch moves 0.61 to 0.71 times as far as on the schematic, and the burst threshold rises by 10 to 13%, to 676.4 mV at ss_hot. After extraction the two signs differ by 0.9 to 1.0 mV in burst threshold and by 0.5 mV or less in step threshold, where the bisection resolves 0.5 mV, so the layout's residual imbalance is small beside the thresholds.
+The idle current after extraction agrees with the schematic's within 0.8% at every corner, and its worst, 1.567 uA at ff_hot, is under the 2 uA limit. The wiring costs the burst what the budget allows. The latch moves 0.61 to 0.72 times as far as on the schematic, and the burst threshold rises by 11 to 14%, to 655.3 mV at ss_hot. After extraction the two signs differ by 0.4 to 1.0 mV in burst threshold and by 0.5 mV or less in step threshold, where the bisection resolves 0.5 mV, so the layout's residual imbalance is small beside the thresholds.
 
-In the 30 mismatch samples at tt on the extracted netlist no sample decides either burst, and the latch moves by 0.20 to 2.40 mV. In sample 30 an output is already low at the onset of a burst, so that sample fires at idle. On the schematic, samples 1 to 10 move the latch by 1.84 to 3.23 mV, with no output low at any onset. The extraction draws the kit's mismatch once for each finger of a device, while the schematic draws it once for the device, so the same seed gives other samples of the same distribution, and sample numbers do not pair across the two netlists.
+In the 30 mismatch samples at tt on the extracted netlist no sample decides either burst, the latch moves by 1.02 to 2.89 mV, and no output is low at a burst's onset. Before the capacitor an output of sample 30 was already low at a burst's onset, after the bench's opening reset. On the schematic, samples 1 to 10 move the latch by 1.85 to 3.23 mV, with no output low at any onset. The extraction draws the kit's mismatch once for each finger of a device, while the schematic draws it once for the device, so the same seed gives other samples of the same distribution, and sample numbers do not pair across the two netlists.
 
-The enable bench finds no fire in the 200 ns after EN rises at any corner on either netlist, and no decision at 30 mV, so enable_clear has nothing to clear. The layout's bounding box is 787 um2, against 10000 um2.
+The enable bench finds no fire in the 200 ns after EN rises at any corner on the extracted netlist (on the schematic, the run on commit 96625dd found none either), and no decision at 30 mV, so enable_clear has nothing to clear. The layout's bounding box is 787 um2, against 10000 um2.
 
-The plan fixes the amplitude of the decision_time_margin row once the chosen detector is built, at 1.25 times its worst-corner burst threshold rounded up to 10 mV. From the extracted netlist's 676.4 mV at ss_hot, that is 850 mV. The row itself is not built yet, and signoff/pending says so beside the wrong-length fault that it serves.
+The plan fixes the amplitude of the decision_time_margin row once the chosen detector is built, at 1.25 times its worst-corner burst threshold rounded up to 10 mV. From the extracted netlist's 676.4 mV at ss_hot on commit 96625dd, before the capacitor, that is 850 mV, and it stays there now that the capacitor has lowered that threshold to 655.3 mV. The row itself is not built yet, and signoff/pending says so beside the wrong-length fault that it serves.
 
 False fire
 ~~~~~~~~~~
 
-The false-fire runs are the sign-off run ``signoff run signoff/pulse_detector.toml`` on commit b46d834 (signoff 1.6c), on the extracted netlist. No output fires at any corner. Falls and trip falls are in mV, densities in nV/rtHz, and the last two columns give the rms that the transient reached over the rms that .noise predicts, for the latch difference and the common mode. The trip falls of LP and LN agree to 0.1 mV at every corner, and the table gives the smaller margin of the two nodes.
+The false-fire runs are the sign-off run ``signoff run signoff/pulse_detector.toml`` on commit 4cbb7d4 (signoff 1.6c), on the extracted netlist of the detector with its damping bias's capacitor. No output fires at any corner. Falls and trip falls are in mV, densities in nV/rtHz, and the last two columns give the rms that the transient reached over the rms that .noise predicts, for the latch difference and the common mode. The trip falls of LP and LN agree to 0.1 mV at every corner, and the table gives the smaller margin of the two nodes.
 
-=========  =====  ===========  =========  ======  ======  ==============  ===========
-Corner     Fires  Falls        Trip fall  Margin  Margin  Densities       Reached
-                  (LP, LN)                        (sigma) (diff, common)  over .noise
-=========  =====  ===========  =========  ======  ======  ==============  ===========
-tt         0      4.84, 5.39   291.6      286.2   264     275, 143        1.06, 1.06
-ss_hot     0      6.46, 5.75   254.4      248.0   199     375, 198        1.06, 1.02
-ss_cold    0      6.53, 4.76   431.1      424.5   435     307, 146        1.11, 1.08
-ff_hot     0      5.83, 6.60   119.9      113.3   95      228, 128        1.00, 1.03
-ff_cold    0      3.91, 4.51   293.7      289.2   304     197, 101        1.02, 1.04
-sf_hot     0      5.47, 7.54   134.9      127.4   107     375, 200        1.05, 1.02
-fs_cold    0      4.76, 4.80   399.7      394.9   408     202, 103        1.05, 1.04
-=========  =====  ===========  =========  ======  ======  ==============  ===========
+=======  =====  ==========  =========  ======  =======  ==============  ===========
+Corner   Fires  Falls       Trip fall  Margin  Margin   Densities       Reached
+                (LP, LN)                       (sigma)  (diff, common)  over .noise
+=======  =====  ==========  =========  ======  =======  ==============  ===========
+tt       0      4.31, 4.98  291.2      286.2   265      275, 140        1.08, 1.03
+ss_hot   0      5.35, 5.52  253.7      248.2   200      375, 196        1.08, 1.04
+ss_cold  0      4.26, 5.16  430.5      425.3   437      307, 141        1.12, 1.05
+ff_hot   0      5.58, 4.77  119.6      114.1   96       228, 126        1.02, 1.02
+ff_cold  0      5.39, 4.28  293.6      288.2   306      197, 98         1.05, 1.00
+sf_hot   0      6.37, 6.40  134.4      128.0   107      375, 199        1.10, 1.07
+fs_cold  0      4.57, 4.52  399.5      394.9   411      202, 99         1.01, 1.04
+=======  =====  ==========  =========  ======  =======  ==============  ===========
 
-Noise takes the latch nodes down by at most 7.5 mV in 2 us, against trip falls of 120 mV (ff_hot) to 431 mV (ss_cold), so the margin is 95 to 435 sigma of each node's noise from .noise. The false_fire row is met at every corner, and with so wide a margin the row does not depend on the trnoise draw. The trip fall is smallest at the hot corners, where the trigger PMOS conducts at a smaller gate drive.
+Noise takes the latch nodes down by at most 6.4 mV in 2 us, against trip falls of 120 mV (ff_hot) to 430 mV (ss_cold), so the margin is 96 to 437 sigma of each node's noise from .noise. The false_fire row is met at every corner, and with so wide a margin the row does not depend on the trnoise draw. The trip fall is smallest at the hot corners, where the trigger PMOS conducts at a smaller gate drive. The trip falls and margins are within 1.0 mV of the same run on commit b46d834, before the capacitor, and the falls differ by up to 1.5 mV between the two runs, because trnoise draws differ from run to run.
 
-In 28 of the 30 mismatch samples nothing fires. Their falls are 4.0 to 8.0 mV, their trip falls 268 to 313 mV, their margins 262 to 297 mV (222 to 284 sigma), and their densities 199 to 354 nV/rtHz differential and 104 to 184 nV/rtHz common mode. Samples 12 and 30 fire once each, so false_fire_mismatch is not met and stays in signoff/pending.
+None of the 30 mismatch samples fires, so false_fire_mismatch is met. Their falls are 3.3 to 7.3 mV, their trip falls 265 to 322 mV, their margins 259 to 300 mV (196 to 284 sigma), and their densities 171 to 449 nV/rtHz differential and 81 to 232 nV/rtHz common mode. The further draw of 100 samples below holds too.
 
-In the 35 runs that do not fire, the transient reaches 0.995 to 1.111 times the rms that .noise predicts (1.043 on average), in both the difference and the common mode. The excess is the input pair's own square-law response to the wideband source, which a linear .noise cannot see. A 10 us run at tt with both sources at half their densities (plain ngspice, not kept) reached 0.99 and 1.01 of the halved prediction, against 1.06 and 1.06 in a 10 us run at the full densities. The plan asks for a match within 10%. tests/test_false_fire_ngspice.py holds that at tt, but at ss_cold this run reached 1.11 in the difference, which is outside it. The error adds noise to the latch rather than taking it away.
+In the 37 runs, the transient reaches 0.983 to 1.126 times the rms that .noise predicts (1.048 on average), in both the difference and the common mode. The excess is the input pair's own square-law response to the wideband source, which a linear .noise cannot see. A 10 us run at tt with both sources at half their densities (plain ngspice, before the capacitor, not kept) reached 0.99 and 1.01 of the halved prediction, against 1.06 and 1.06 in a 10 us run at the full densities. The plan asks for a match within 10%. tests/test_false_fire_ngspice.py holds that at tt, but ss_cold reached 1.12 in the difference here, sample 13 reached 1.12 in the difference and 1.13 in the common mode, and sample 17 reached 1.12 in the common mode, which is outside it. The error adds noise to the latch rather than taking it away.
 
-Samples 12 and 30
-~~~~~~~~~~~~~~~~~
+Samples 12 and 30, and the damping bias's capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both samples fire in the re-arm that opens the bench, not at idle. Started from idle instead (the same deck with both trigger nodes held low at the start, plain ngspice, not kept), sample 30 holds for the whole 2 us with 268 mV of margin. When the reset pulls both latch nodes up from their held decisions, each node swings 1.2 V, and the drain-gate capacitance of the 16 damping fingers lifts their common gate VBP. At tt without mismatch VBP goes from 0.760 V to 0.886 V. The damping devices are near weak inversion, so a rise of 126 mV cuts their current several times, and the damping mirror's diode needs about 20 ns to pull VBP back on the replica's 0.1 uA. In that time each latch node dips toward its trip level, by 56 mV at tt without mismatch. We measured that dip with the trigger nodes clamped after the reset (so that nothing can regenerate) in samples 1 to 30 (plain ngspice on the extracted netlist, not kept). The margin between the dip and the trip level is 235 mV without mismatch, and 184 mV on average over the 60 latch nodes of the samples with a spread of 91 mV. Sample 30's LP dips to 0.812 V against its trip level of 0.899 V, and sample 12's LN to 0.825 V against 0.903 V, both about 3.5 sigma of that spread below nominal. Three more samples (5, 7 and 9) dip 5 to 44 mV past their trip level in that run, but recover before their trigger nodes rise far enough to fire.
+Before the capacitor (the sign-off run on commit b46d834), samples 12 and 30 fired once each in the false-fire bench, and false_fire_mismatch failed. Both fired in the re-arm that opens the bench, not at idle. Started from idle instead (the same deck with both trigger nodes held low at the start, plain ngspice, not kept), sample 30 held for the whole 2 us with 268 mV of margin. When the reset pulls both latch nodes up from their held decisions, each node swings 1.2 V, and the drain-gate capacitance of the 16 damping fingers lifts their common gate VBP. At tt without mismatch VBP went from 0.760 V to 0.886 V. The damping devices are near weak inversion, so a rise of 126 mV cuts their current several times, and the damping mirror's diode needed about 20 ns to pull VBP back on the replica's 0.1 uA. In that time each latch node dipped toward its trip level, by 56 mV at tt without mismatch. We measured that dip with the trigger nodes clamped after the reset (so that nothing can regenerate) in samples 1 to 30 (plain ngspice on the extracted netlist of commit 4de3d49, not kept). The margin between the dip and the trip level was 235 mV without mismatch, and 184 mV on average over the 60 latch nodes of the samples, with a spread of 91 mV. Sample 30's LP dipped to 0.812 V against its trip level of 0.899 V, and sample 12's LN to 0.825 V against 0.903 V, both about 3.5 sigma of that spread below nominal. Three more samples (5, 7 and 9) dipped 5 to 44 mV past their trip level in that run, but recovered before their trigger nodes rose far enough to fire.
 
-To find which devices take sample 30 over the edge, we copied its threshold, mobility, width and length draws onto chosen devices of an otherwise nominal extracted netlist (plain ngspice, not kept). With all of them it fires. With the draws of the input pair alone, of the damping fingers alone or of the damping mirror (its diode and the replica) alone it holds, and so it does with all draws but any one of those three groups. The cross-coupled NMOS do not matter. At sample 30's idle operating point its LP side carries 313 nA against 258 nA on LN (the pair's LP fingers sit 3.0 and 5.3 mV below nominal threshold, its LN fingers 0.6 and 4.6 mV above), its VBP sits 9 mV above that of sample 29, and its LP idles 11 mV lower than LN.
+To find which devices take sample 30 over the edge, we copied its threshold, mobility, width and length draws onto chosen devices of an otherwise nominal extracted netlist (plain ngspice, not kept). With all of them it fired. With the draws of the input pair alone, of the damping fingers alone or of the damping mirror (its diode and the replica) alone it held, and so it did with all draws but any one of those three groups. The cross-coupled NMOS did not matter. At sample 30's idle operating point its LP side carried 313 nA against 258 nA on LN (the pair's LP fingers sit 3.0 and 5.3 mV below nominal threshold, its LN fingers 0.6 and 4.6 mV above), its VBP sat 9 mV above that of sample 29, and its LP idled 11 mV lower than LN. The latch's quiet condition held at idle (sample 30 held from an idle start), so the fire needed the re-arm, and in it the pair's imbalance, a weaker damping side and a high damping bias from the replica and the damping mirror added up while the reset's kick held VBP up.
 
-The change that would fix it stiffens VBP against the reset's kick, for example with a decoupling capacitor from VBP to VDD several times VBP's own capacitance, so that the damping keeps most of its current through the re-arm. Such a change must still leave the halved-damping fault caught, which the next paragraph shows to be a re-arm failure too.
+The change stiffens VBP against the kick. A PMOS capacitor of one 4 um by 2 um finger joins VBP to VDD, with its source, drain and body on VDD, so VBP keeps following VDD as the damping devices' gate-source voltage needs. At its gate bias of 0.76 V at tt it gives 80 fF (61 fF at ss_cold to 89 fF at the fast corners with the gate held at 0.76 V; an AC run of the device alone in plain ngspice, not kept), and the kick falls about 6.8 times, which on a linear reading puts VBP's own capacitance near 14 fF. The size was chosen on the extracted netlist of commit 4de3d49 with the capacitor added as one more netlist line (plain ngspice, not kept), on the dip margin of seeds 1 to 30 and 1001 to 1100. A quarter of the area (two fingers of 1 um by 1 um) left sample 30's LP only 62 mV of margin, and four fingers of 1 um by 2 um gave 284 mV on average with a spread of 13 mV over those seeds, the least 227 mV. A larger capacitor holds VBP longer after the kick, which the rearm row's damping bias tolerance counts (below), so the capacitor is no larger. The layout draws the same area as one finger of 4 um by 2 um, which fits the corner beside region D. A device that cancels the kick instead (PMOS with source and drain on the trigger node and gate on VBP, which fall while the latch nodes rise) cut the kick only to 28 mV at tt in the same probe, and with it the halved-damping fault below held at tt, ss_cold and ff_hot.
+
+The figures below are plain ngspice runs (not kept) of the same clamped-dip deck on the extracted netlists of commit 4de3d49 (before) and commit 4cbb7d4 (after), whose layout the sign-off run above extracted. The kick is VBP's peak over its level 400 ns after the reset, the dip margin is the least of the two latch nodes' margins, and the settling time runs from the RST rising edge until VBP stays within 1 mV of its level at 400 ns.
+
+=========  ================  ===================  =====================
+Corner     Kick on VBP (mV)  Dip margin (mV)      VBP within 1 mV (ns)
+           before, after     before, after        before, after
+=========  ================  ===================  =====================
+tt         125.5, 18.6       235.3, 286.9         36, 119
+ss_hot     112.7, 17.5       207.8, 247.0         47, 159
+ss_cold    122.9, 15.8       354.5, 425.5         43, 138
+ff_hot     125.5, 21.9       86.1, 115.5          28, 96
+ff_cold    135.5, 20.1       230.6, 289.2         27, 86
+sf_hot     111.8, 18.5       95.7, 128.5          43, 144
+fs_cold    140.0, 19.0       322.4, 394.8         29, 95
+=========  ================  ===================  =====================
+
+After the change the dip margin at every corner is within 7 mV of the trip fall of the false-fire table, so the re-arm no longer eats into it. Over the 60 latch nodes of samples 1 to 30 the dip margin is 284.0 mV on average with a spread of 14.6 mV (before: 184 and 91 mV). The least is 234.7 mV (sample 11's LN, 3.4 sigma of the spread below the average), and a node would have to sit 19.4 sigma of the spread below the average to fire in the re-arm (before: 2.0 sigma). In the false-fire bench itself the samples keep 259 to 300 mV of margin, 196 to 284 sigma of each node's noise from .noise.
+
+The cost is time. The capacitor slows VBP's return after the kick: VBP comes within 1 mV of its level 86 to 159 ns after the reset, against 27 to 47 ns before. At fs_cold a slower tail remains: VBP is still 0.4 mV below its final level at 500 ns, and the idle bench, which averages from 100 to 200 ns after its reset, reads 0.869 uA there against 0.857 uA before. A 3 us run of the idle deck at fs_cold (plain ngspice, not kept) reached 0.857 uA and VBP within 3 uV of its level without the capacitor. The rearm row asks for VBP within 1 mV of its own level within 10 ns of the reset, which neither the detector before the change (27 to 47 ns) nor after it meets. The rearm bench is not built yet, and signoff/pending says so.
+
+The further draw
+~~~~~~~~~~~~~~~~
+
+Mismatch seeds 20001 to 20100 were run once, after the change, and are used to size nothing: ``signoff sim signoff/pulse_detector.toml false_fire --samples 100 --seed 2 --corner tt`` on commit 4cbb7d4's extracted netlist (signoff 1.6c), which draws sample k with ``.option seed=`` 20000 + k. None of the 100 samples fires. Their margins are 248.2 mV (seed 20072) to 308.2 mV, 183 to 295 sigma of each node's noise from .noise. Their densities are 173 to 434 nV/rtHz differential and 84 to 231 nV/rtHz common mode, and the transient reached 0.987 to 1.144 times the rms of .noise in the difference and 0.976 to 1.116 in the common mode.
+
+Thresholds and idle current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capacitor lowers the burst threshold a little. ``tiara-sizer threshold --nqs`` on the schematic gives 597.7 mV at ss_hot, the worst corner, against 623.0 mV on commit 4de3d49, and ``tiara-sizer threshold --netlist`` on the sign-off run's extraction gives 655.3 mV at ss_hot against 676.4 mV on commit 4de3d49's extraction. The same NQS run with 400 ns of settling before the burst instead of 100 ns (the tool's SETTLE changed in a one-off copy, not kept) gave 597.7 mV after and 623.0 mV before, so the fall does not come from a VBP still settling when the burst arrives. Our reading, not tested separately, is that without the capacitor the falling node pulled VBP down through its damping fingers' drain-gate capacitance and so strengthened the damping against the burst. The margin amplitude stays at 850 mV, as the plan fixes it once; it is now 1.30 times the extracted threshold at ss_hot.
+
+The idle current on the extracted netlist is the same as before within 0.1 nA at six corners (1.567 uA at ff_hot, the worst), and 12 nA higher at fs_cold for the settling tail above (0.869 against 0.857 uA, from ``signoff sim signoff/pulse_detector.toml idle --samples 0`` on commit 4de3d49 and the sign-off run on commit 4cbb7d4). The capacitor's own gate current is 7 pA at fs_cold, 10 pA at tt and 121 pA at ff_hot (the device alone at VBP's level, plain ngspice, not kept).
 
 The halved-damping fault
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/faults/halved_damping.py, a deliberate test bug that the sign-off applies to a copy of the built layout, removes the LP drain contacts from the upper damping row, so four of damping_p's eight fingers float off LP. LVS then fails, and the sign-off simulates the extraction with its labelled nets (LP, LN, TP, TN and the ports). In the same sign-off run the faulted layout fires at six of the seven corners (all but sf_hot, where its LP dips to within 99 mV of its trip), and the faults check counts the fault as caught by false_fire. A plain ngspice run of the same fault, made by deleting the four fingers from the extracted netlist (not kept), also fired at sf_hot. From an idle start the faulted layout holds at every corner, with 75 to 397 mV of margin. Halving one damping device takes its side's damping ratio from about 3.9 to about 1.95, still above the ratio of about 1.65 at which the study's attempt 1 fired at idle. So the fault is caught through the re-arm that opens the bench, like samples 12 and 30, and not at idle as the design review's finding 3 expected.
+tests/faults/halved_damping.py, a deliberate test bug that the sign-off applies to a copy of the built layout, removes the LP drain contacts from the upper damping row, so four of damping_p's eight fingers float off LP. LVS then fails, and the sign-off simulates the extraction with its labelled nets (LP, LN, TP, TN and the ports). Halving one damping device takes its side's damping ratio from about 3.9 to about 1.95, still above the ratio of about 1.65 at which the study's attempt 1 fired at idle, so the fault is caught through the re-arm that opens the bench, like samples 12 and 30 were, and not at idle as the design review's finding 3 expected. From an idle start the faulted layout held at every corner before the capacitor, with 75 to 397 mV of margin.
+
+With the capacitor (the sign-off run on commit 4cbb7d4) the faulted layout fires at two of the seven corners, and the faults check counts the fault as caught by false_fire. At fs_cold the faulted latch decides in the re-arm itself, before the noise starts, so its output is already low when the window opens and LP sits 906 mV below its trip level; that catch does not depend on the trnoise draw. At ss_cold LP is still 7.7 mV below its trip level when the window opens, and the output falls inside it. At the other five corners the faulted latch holds, with 75.6 mV (ff_hot) to 262.9 mV (ff_cold) of margin. Before the capacitor (the sign-off run on commit b46d834) it fired at six of the seven corners, all but sf_hot. So the capacitor that keeps the mismatch samples quiet also keeps a halved damping device quiet at most corners. In the sizing probe above, with an ideal 200 fF capacitor in its place the faulted latch held at ss_cold, and with the cancelling devices it held at tt, ss_cold and ff_hot, the corners tried.
 
 Run time
 --------

@@ -4,9 +4,9 @@ tiara-sizer sizes low-power pulse detectors on IHP SG13G2 (sg13_lv_nmos and sg13
 
 ## The detector
 
-The detector is a damped latch whose falling node switches on a trigger that pulls it the rest of the way down and holds the decision. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains, so the falling latch node draws both pair currents. Damping PMOS, mirrored from a replica of one pair finger, hold both latch nodes (LP and LN) near VDD at idle. Each latch node drives the gate of a trigger PMOS whose drain (TP or TN) a sink holds near ground. Once a latch node has fallen by about a PMOS threshold, its trigger node rises, switches on a booster that pulls the same latch node to ground and inhibits the other side, and an inverter off the trigger node drives the output low. RST, or EN low, pulls both latch nodes back to VDD and both trigger nodes to ground.
+The detector is a damped latch whose falling node switches on a trigger that pulls it the rest of the way down and holds the decision. An NMOS input pair in weak inversion feeds the sources of a cross-coupled NMOS pair, and a source link (a long triode NMOS) joins the two pair drains, so the falling latch node draws both pair currents. Damping PMOS, mirrored from a replica of one pair finger, hold both latch nodes (LP and LN) near VDD at idle, and a PMOS capacitor from their gate bias to VDD keeps the reset's kick from weakening them while the latch re-arms. Each latch node drives the gate of a trigger PMOS whose drain (TP or TN) a sink holds near ground. Once a latch node has fallen by about a PMOS threshold, its trigger node rises, switches on a booster that pulls the same latch node to ground and inhibits the other side, and an inverter off the trigger node drives the output low. RST, or EN low, pulls both latch nodes back to VDD and both trigger nodes to ground.
 
-A study of three topologies chose this one, the burst-triggered latch, over the hand-sized first cut (doc/topology_study.rst, where each attempt is a design file under designs/study/ and tiara_sizer/topology.py keeps every topology's connectivity by name). It holds its idle current at every corner but decides no 30 mV burst. doc/pulse_detector.rst gives its layout, its wiring and its results after extraction.
+A study of three topologies chose this one, the burst-triggered latch, over the hand-sized first cut (doc/topology_study.rst, where each attempt is a design file under designs/study/ and tiara_sizer/topology.py keeps every topology's connectivity by name). The detector is the study's attempt 3 with that capacitor added (the topology decoupled_triggered_latch). It holds its idle current at every corner but decides no 30 mV burst. doc/pulse_detector.rst gives its layout, its wiring and its results after extraction.
 
 | Port | Direction | Description |
 |---|---|---|
