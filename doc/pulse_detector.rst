@@ -1,7 +1,7 @@
 Pulse detector
 ==============
 
-The detector is the burst-triggered latch that the topology study chose (attempt 3 in doc/topology_study.rst, which gives its reasoning, its hand budget and its sizing). designs/pulse_detector.toml holds it with the study's sizes, with two changes. The boosters' common source switch is two fingers of 0.6 um instead of one of 1.0 um, so that each half of the layout holds one finger beside its booster in one strip. And a PMOS capacitor (one finger of 4 um by 2 um, about 80 fF) joins the damping devices' gate bias VBP to VDD, so that the reset's kick on VBP cannot weaken the damping while the latch re-arms (the topology decoupled_triggered_latch; "Samples 12 and 30, and the damping bias's capacitor" below). It holds its idle current at every corner and keeps its wiring within the layout's budgets, but it decides no 30 mV burst, on the schematic or after extraction. After extraction no output fires in 2 us of idle noise at any corner, in the 30 mismatch samples of the sign-off or in a further draw of 100 samples. Before the capacitor, two of the 30 samples fired when the reset re-armed them from a held decision.
+The detector is the burst-triggered latch that the topology study chose (attempt 3 in doc/topology_study.rst, which gives its reasoning, its hand budget and its sizing). designs/pulse_detector.toml holds it with the study's sizes, with two changes. The boosters' common source switch is two fingers of 0.6 um instead of one of 1.0 um, so that each half of the layout holds one finger beside its booster in one strip. And a PMOS capacitor (one finger of 4 um by 2 um, about 80 fF) joins the damping devices' gate bias VBP to VDD, so that the reset's kick on VBP cannot weaken the damping while the latch re-arms (the topology decoupled_triggered_latch, described in "Samples 12 and 30, and the damping bias's capacitor" below). It holds its idle current at every corner and keeps its wiring within the layout's budgets, but it decides no 30 mV burst, on the schematic or after extraction. After extraction no output fires in 2 us of idle noise at any corner, in the 30 mismatch samples of the sign-off or in a further draw of 100 samples. Before the capacitor, two of the 30 samples fired when the reset re-armed them from a held decision.
 
 A damped latch senses the burst. The input pair's drains feed the sources of a cross-coupled NMOS pair and are joined by a source link, so the falling latch node draws both pair currents, and damping PMOS hold both latch nodes near VDD at idle. Each latch node drives the gate of a trigger PMOS whose drain (the trigger node TP or TN) a sink holds near ground. Once a latch node has fallen by about a PMOS threshold, its trigger node rises and switches on a booster that pulls the same latch node to ground, the trigger nodes inhibit each other, and an inverter off the trigger node drives the output low. RST, or EN low, pulls both latch nodes up and both trigger nodes down.
 
@@ -163,7 +163,7 @@ Before the capacitor (the sign-off run on commit b46d834), samples 12 and 30 fir
 
 To find which devices take sample 30 over the edge, we copied its threshold, mobility, width and length draws onto chosen devices of an otherwise nominal extracted netlist (plain ngspice, not kept). With all of them it fired. With the draws of the input pair alone, of the damping fingers alone or of the damping mirror (its diode and the replica) alone it held, and so it did with all draws but any one of those three groups. The cross-coupled NMOS did not matter. At sample 30's idle operating point its LP side carried 313 nA against 258 nA on LN (the pair's LP fingers sit 3.0 and 5.3 mV below nominal threshold, its LN fingers 0.6 and 4.6 mV above), its VBP sat 9 mV above that of sample 29, and its LP idled 11 mV lower than LN. The latch's quiet condition held at idle (sample 30 held from an idle start), so the fire needed the re-arm, and in it the pair's imbalance, a weaker damping side and a high damping bias from the replica and the damping mirror added up while the reset's kick held VBP up.
 
-The change stiffens VBP against the kick. A PMOS capacitor of one 4 um by 2 um finger joins VBP to VDD, with its source, drain and body on VDD, so VBP keeps following VDD as the damping devices' gate-source voltage needs. At its gate bias of 0.76 V at tt it gives 80 fF (61 fF at ss_cold to 89 fF at the fast corners with the gate held at 0.76 V; an AC run of the device alone in plain ngspice, not kept), and the kick falls about 6.8 times, which on a linear reading puts VBP's own capacitance near 14 fF. The size was chosen on the extracted netlist of commit 4de3d49 with the capacitor added as one more netlist line (plain ngspice, not kept), on the dip margin of seeds 1 to 30 and 1001 to 1100. A quarter of the area (two fingers of 1 um by 1 um) left sample 30's LP only 62 mV of margin, and four fingers of 1 um by 2 um gave 284 mV on average with a spread of 13 mV over those seeds, the least 227 mV. A larger capacitor holds VBP longer after the kick, which the rearm row's damping bias tolerance counts (below), so the capacitor is no larger. The layout draws the same area as one finger of 4 um by 2 um, which fits the corner beside region D. A device that cancels the kick instead (PMOS with source and drain on the trigger node and gate on VBP, which fall while the latch nodes rise) cut the kick only to 28 mV at tt in the same probe, and with it the halved-damping fault below held at tt, ss_cold and ff_hot.
+The change stiffens VBP against the kick. A PMOS capacitor of one 4 um by 2 um finger joins VBP to VDD, with its source, drain and body on VDD, so VBP keeps following VDD as the damping devices' gate-source voltage needs. At its gate bias of 0.76 V at tt it gives 80 fF (61 fF at ss_cold to 89 fF at the fast corners with the gate held at 0.76 V, from an AC run of the device alone in plain ngspice, not kept), and the kick falls about 6.8 times, which on a linear reading puts VBP's own capacitance near 14 fF. The size was chosen on the extracted netlist of commit 4de3d49 with the capacitor added as one more netlist line (plain ngspice, not kept), on the dip margin of seeds 1 to 30 and 1001 to 1100. A quarter of the area (two fingers of 1 um by 1 um) left sample 30's LP only 62 mV of margin, and four fingers of 1 um by 2 um gave 284 mV on average with a spread of 13 mV over those seeds, the least 227 mV. A larger capacitor holds VBP longer after the kick, which the rearm row's damping bias tolerance counts (below), so the capacitor is no larger. The layout draws the same area as one finger of 4 um by 2 um, which fits the corner beside region D. A device that cancels the kick instead (PMOS with source and drain on the trigger node and gate on VBP, which fall while the latch nodes rise) cut the kick only to 28 mV at tt in the same probe, and with it the halved-damping fault below held at tt, ss_cold and ff_hot.
 
 The figures below are plain ngspice runs (not kept) of the same clamped-dip deck on the extracted netlists of commit 4de3d49 (before) and commit 4cbb7d4 (after), whose layout the sign-off run above extracted. The kick is VBP's peak over its level 400 ns after the reset, the dip margin is the least of the two latch nodes' margins, and the settling time runs from the RST rising edge until VBP stays within 1 mV of its level at 400 ns.
 
@@ -184,6 +184,8 @@ After the change the dip margin at every corner is within 7 mV of the trip fall 
 
 The cost is time. The capacitor slows VBP's return after the kick: VBP comes within 1 mV of its level 86 to 159 ns after the reset, against 27 to 47 ns before. At fs_cold a slower tail remains: VBP is still 0.4 mV below its final level at 500 ns, and the idle bench, which averages from 100 to 200 ns after its reset, reads 0.869 uA there against 0.857 uA before. A 3 us run of the idle deck at fs_cold (plain ngspice, not kept) reached 0.857 uA and VBP within 3 uV of its level without the capacitor. The rearm row asks for VBP within 1 mV of its own level within 10 ns of the reset, which neither the detector before the change (27 to 47 ns) nor after it meets. The rearm bench is not built yet, and signoff/pending says so.
 
+tests/test_rearm_kick_ngspice.py holds the change on the schematic at tt: the idle bench started from both decisions held, with the committed design the kick on VBP is 14.7 mV and the test asks for less than 30 mV, and with the capacitor's line taken out of the same netlist it is 138.7 mV and the test asks for more than 80 mV.
+
 The further draw
 ~~~~~~~~~~~~~~~~
 
@@ -192,7 +194,7 @@ Mismatch seeds 20001 to 20100 were run once, after the change, and are used to s
 Thresholds and idle current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The capacitor lowers the burst threshold a little. ``tiara-sizer threshold --nqs`` on the schematic gives 597.7 mV at ss_hot, the worst corner, against 623.0 mV on commit 4de3d49, and ``tiara-sizer threshold --netlist`` on the sign-off run's extraction gives 655.3 mV at ss_hot against 676.4 mV on commit 4de3d49's extraction. The same NQS run with 400 ns of settling before the burst instead of 100 ns (the tool's SETTLE changed in a one-off copy, not kept) gave 597.7 mV after and 623.0 mV before, so the fall does not come from a VBP still settling when the burst arrives. Our reading, not tested separately, is that without the capacitor the falling node pulled VBP down through its damping fingers' drain-gate capacitance and so strengthened the damping against the burst. The margin amplitude stays at 850 mV, as the plan fixes it once; it is now 1.30 times the extracted threshold at ss_hot.
+The capacitor lowers the burst threshold a little. ``tiara-sizer threshold --nqs`` on the schematic gives 597.7 mV at ss_hot, the worst corner, against 623.0 mV on commit 4de3d49, and ``tiara-sizer threshold --netlist`` on the sign-off run's extraction gives 655.3 mV at ss_hot against 676.4 mV on commit 4de3d49's extraction. The same NQS run with 400 ns of settling before the burst instead of 100 ns (the tool's SETTLE changed in a one-off copy, not kept) gave 597.7 mV after and 623.0 mV before, so the fall does not come from a VBP still settling when the burst arrives. Our reading, not tested separately, is that without the capacitor the falling node pulled VBP down through its damping fingers' drain-gate capacitance and so strengthened the damping against the burst. The margin amplitude stays at 850 mV, as the plan fixes it once, which is now 1.30 times the extracted threshold at ss_hot.
 
 The idle current on the extracted netlist is the same as before within 0.1 nA at six corners (1.567 uA at ff_hot, the worst), and 12 nA higher at fs_cold for the settling tail above (0.869 against 0.857 uA, from ``signoff sim signoff/pulse_detector.toml idle --samples 0`` on commit 4de3d49 and the sign-off run on commit 4cbb7d4). The capacitor's own gate current is 7 pA at fs_cold, 10 pA at tt and 121 pA at ff_hot (the device alone at VBP's level, plain ngspice, not kept).
 
@@ -201,7 +203,7 @@ The halved-damping fault
 
 tests/faults/halved_damping.py, a deliberate test bug that the sign-off applies to a copy of the built layout, removes the LP drain contacts from the upper damping row, so four of damping_p's eight fingers float off LP. LVS then fails, and the sign-off simulates the extraction with its labelled nets (LP, LN, TP, TN and the ports). Halving one damping device takes its side's damping ratio from about 3.9 to about 1.95, still above the ratio of about 1.65 at which the study's attempt 1 fired at idle, so the fault is caught through the re-arm that opens the bench, like samples 12 and 30 were, and not at idle as the design review's finding 3 expected. From an idle start the faulted layout held at every corner before the capacitor, with 75 to 397 mV of margin.
 
-With the capacitor (the sign-off run on commit 4cbb7d4) the faulted layout fires at two of the seven corners, and the faults check counts the fault as caught by false_fire. At fs_cold the faulted latch decides in the re-arm itself, before the noise starts, so its output is already low when the window opens and LP sits 906 mV below its trip level; that catch does not depend on the trnoise draw. At ss_cold LP is still 7.7 mV below its trip level when the window opens, and the output falls inside it. At the other five corners the faulted latch holds, with 75.6 mV (ff_hot) to 262.9 mV (ff_cold) of margin. Before the capacitor (the sign-off run on commit b46d834) it fired at six of the seven corners, all but sf_hot. So the capacitor that keeps the mismatch samples quiet also keeps a halved damping device quiet at most corners. In the sizing probe above, with an ideal 200 fF capacitor in its place the faulted latch held at ss_cold, and with the cancelling devices it held at tt, ss_cold and ff_hot, the corners tried.
+With the capacitor (the sign-off run on commit 4cbb7d4) the faulted layout fires at two of the seven corners, and the faults check counts the fault as caught by false_fire. At fs_cold the faulted latch decides in the re-arm itself, before the noise starts, so its output is already low when the window opens and LP sits 906 mV below its trip level. That catch does not depend on the trnoise draw. At ss_cold LP is still 7.7 mV below its trip level when the window opens, and the output falls inside it. At the other five corners the faulted latch holds, with 75.6 mV (ff_hot) to 262.9 mV (ff_cold) of margin. Before the capacitor (the sign-off run on commit b46d834) it fired at six of the seven corners, all but sf_hot. So the capacitor that keeps the mismatch samples quiet also keeps a halved damping device quiet at most corners. In the sizing probe above, with an ideal 200 fF capacitor in its place the faulted latch held at ss_cold, and with the cancelling devices it held at tt, ss_cold and ff_hot, the corners tried.
 
 Run time
 --------
