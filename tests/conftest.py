@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from support import PDK_ROOT
+from tiara_sizer import design, schematic
 
 RCFILE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 
@@ -28,12 +29,21 @@ def run_xschem(folder, *arguments):
     return result
 
 
+def netlist_schematic(folder, path, source):
+    """The design file's schematic written under folder/xschem and netlisted there by xschem; returns the netlist."""
+    out = folder / "xschem"
+    schematic.write(design.load(path), out, source)
+    run_xschem(folder, "-n", "-s", "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(out),
+               str(out / "pulse_detector.sch"))
+    return out / "pulse_detector.spice"
+
+
 @pytest.fixture
 def xschem(tmp_path):
     return lambda *arguments: run_xschem(tmp_path, *arguments)
 
 
-@pytest.fixture(scope="module")
-def xschem_module():
-    """run_xschem for module fixtures, which bring their own folder."""
-    return run_xschem
+@pytest.fixture(scope="session")
+def schematic_netlist():
+    """netlist_schematic, for tests and module fixtures that simulate a design's schematic."""
+    return netlist_schematic

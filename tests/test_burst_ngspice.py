@@ -3,7 +3,7 @@ import re
 import pytest
 
 from support import FIRST_CUT, bench_run
-from tiara_sizer import design, measure, schematic
+from tiara_sizer import measure
 
 # ngspice's own measures of the same run, beside the deck's control script
 CHECKS = """\
@@ -19,17 +19,15 @@ echo "check_high = $&latch_high"
 """
 
 
-def test_burst_figures_match_ngspice_measures(tmp_path, xschem):
+def test_burst_figures_match_ngspice_measures(tmp_path, schematic_netlist):
     # the first cut decides a 480 mV burst at tt well inside the 20 ns window
-    out = tmp_path / "xschem"
-    schematic.write(design.load(FIRST_CUT), out, "tests/cases/first_cut.toml")
-    xschem("-n", "-s", "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(out), str(out / "pulse_detector.sch"))
+    netlist = schematic_netlist(tmp_path, FIRST_CUT, "tests/cases/first_cut.toml")
 
     def edit(text):
         return text.replace(".param amplitude=30m", ".param amplitude=480m").replace(".endc", CHECKS + ".endc")
 
     run = tmp_path / "run"
-    bench_run("burst.sp", out / "pulse_detector.spice", run, edit=edit)
+    bench_run("burst.sp", netlist, run, edit=edit)
     log = (run / "run.log").read_text()
     checks = dict(re.findall(r"^(check_\w+) = (\S+)$", log, re.MULTILINE))
     assert len(checks) == 4, log

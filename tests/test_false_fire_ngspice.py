@@ -3,7 +3,7 @@ import re
 import pytest
 
 from support import DESIGN, bench_run
-from tiara_sizer import design, false_fire, schematic, threshold, trip
+from tiara_sizer import false_fire, threshold, trip
 
 # ngspice's own integral of each output's noise, and its measures of the transient, beside the deck's script
 NOISE_CHECKS = {
@@ -22,14 +22,10 @@ meas tran check_diff_mean avg latch_diff from=101.15n to=$&stop
 
 
 @pytest.fixture(scope="module")
-def tt_run(tmp_path_factory, xschem_module):
+def tt_run(tmp_path_factory, schematic_netlist):
     """The false-fire bench at tt on the committed design's schematic, with ngspice's measures beside it."""
     work = tmp_path_factory.mktemp("false_fire")
-    out = work / "xschem"
-    schematic.write(design.load(DESIGN), out, "designs/pulse_detector.toml")
-    xschem_module(work, "-n", "-s", "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(out),
-                  str(out / "pulse_detector.sch"))
-    netlist = out / "pulse_detector.spice"
+    netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
 
     def edit(text):
         # 4 us instead of 2 us halves the spread of the rms that trnoise reaches

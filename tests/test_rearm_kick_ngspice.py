@@ -3,7 +3,6 @@ import re
 import pytest
 
 from support import DESIGN, bench_run
-from tiara_sizer import design, schematic
 
 # The reset that re-arms the latch from both decisions held lifts the damping bias VBP through the
 # damping devices' drain-gate capacitance. The idle bench from that start, with VBP's peak after the
@@ -32,14 +31,10 @@ def kick(netlist, folder):
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory, xschem_module):
+def netlists(tmp_path_factory, schematic_netlist):
     """The committed design's schematic netlist, and a copy without the damping bias's capacitor."""
     work = tmp_path_factory.mktemp("kick")
-    out = work / "xschem"
-    schematic.write(design.load(DESIGN), out, "designs/pulse_detector.toml")
-    xschem_module(work, "-n", "-s", "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(out),
-                  str(out / "pulse_detector.sch"))
-    netlist = out / "pulse_detector.spice"
+    netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
     lines = netlist.read_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith("XMdamping_decap ")]
     assert len(kept) == len(lines) - 1
