@@ -31,10 +31,33 @@ def test_points_that_miss_the_burst_end_are_refused():
         burst.points(points_per_period=49)
 
 
-@pytest.mark.parametrize("deck", ["burst.sp", "enable.sp"])
-def test_decks_carry_the_generated_burst(deck):
-    text = (REPO / "benches" / deck).read_text()
-    block = re.search(r"^Vburst out 0 pwl\(\n(.*?)\n\+ \) td=\{delay\}$", text, re.MULTILINE | re.DOTALL)
+def test_the_committed_unit_burst_is_the_generated_one():
+    assert (REPO / "benches" / "unit_burst.sp").read_text() == burst.include_text()
 
-    assert block, f"{deck} has no unit burst source"
-    assert block.group(1).splitlines() == burst.pwl_lines()
+
+def test_the_train_repeats_the_unit_burst():
+    text = burst.include_text()
+    single = re.search(r"^\.subckt unit_burst out .*?^\.ends$", text, re.MULTILINE | re.DOTALL).group(0)
+    train = re.search(r"^\.subckt unit_burst_train out .*?^\.ends$", text, re.MULTILINE | re.DOTALL).group(0)
+
+    assert "\n".join(burst.pwl_lines()) in single
+    assert "\n".join(burst.pwl_lines()) + "\n+ {period} 0\n+ ) r=0 td={delay}" in train
+
+
+@pytest.mark.parametrize("deck", ["burst.sp", "enable.sp", "rearm.sp", "jitter.sp"])
+def test_burst_decks_include_the_unit_burst_and_the_margin_amplitude(deck):
+    text = (REPO / "benches" / deck).read_text()
+
+    assert text.count(".include $ROOT/benches/unit_burst.sp\n") == 1
+    assert text.count(".include $ROOT/benches/margin_amplitude.sp\n") == 1
+    assert ".subckt unit_burst" not in text
+    assert not re.search(r"^\.param margin_amplitude", text, re.MULTILINE)
+
+
+def test_the_margin_amplitude_is_set_once_at_850_mv():
+    decks = sorted((REPO / "benches").glob("*.sp"))
+    setting = [deck.name for deck in decks if re.search(r"^\.param margin_amplitude=", deck.read_text(), re.MULTILINE)]
+
+    assert setting == ["margin_amplitude.sp"]
+    assert re.search(r"^\.param margin_amplitude=850m$", (REPO / "benches" / "margin_amplitude.sp").read_text(),
+                     re.MULTILINE)

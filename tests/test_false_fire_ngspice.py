@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from support import DESIGN, bench_run
+from support import DESIGN, REPO, bench_run
 from tiara_sizer import false_fire, threshold, trip
 
 # ngspice's own integral of each output's noise, and its measures of the transient, beside the deck's script
@@ -27,11 +27,18 @@ def tt_run(tmp_path_factory, schematic_netlist):
     work = tmp_path_factory.mktemp("false_fire")
     netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
 
+    # the noise runs with ngspice's integrals, in a copy of the deck's sizing script
+    sizing = (REPO / "benches" / "noise_sizing.ngs").read_text()
+    for line, check in NOISE_CHECKS.items():
+        assert sizing.count(line) == 1, line
+        sizing = sizing.replace(line, line + check)
+    (work / "noise_sizing.ngs").write_text(sizing)
+
     def edit(text):
         # 4 us instead of 2 us halves the spread of the rms that trnoise reaches
         edits = {".param settle=100n window=2u ": ".param settle=100n window=4u ",
-                 "wrdata false_fire.txt": CHECKS + "wrdata false_fire.txt"}
-        edits.update({line: line + check for line, check in NOISE_CHECKS.items()})
+                 "wrdata false_fire.txt": CHECKS + "wrdata false_fire.txt",
+                 "source $ROOT/benches/noise_sizing.ngs": f"source {work / 'noise_sizing.ngs'}"}
         for old, new in edits.items():
             assert text.count(old) == 1, old
             text = text.replace(old, new)

@@ -2,45 +2,25 @@ import numpy as np
 import pytest
 
 from tiara_sizer import cli, measure
+from waveforms import EDGE, SUPPLY, output, pulses, write_schedule, write_table
 
-SUPPLY = 1.2
 STEP = 25e-12
-EDGE = 50e-12
 
-BURST = {"supply": SUPPLY, "onset_pos": 101.1e-9, "onset_neg": 252.2e-9, "window": 20e-9}
-BURST_END = 303.5e-9
-RESETS = (0.0, 151.1e-9, 302.2e-9)
+BURST = {"supply": SUPPLY, "onset_pos": 101.1e-9, "onset_neg": 252.2e-9, "onset_margin_pos": 403.3e-9,
+         "onset_margin_neg": 554.4e-9, "window": 20e-9}
+BURST_END = 605.7e-9
+RESETS = (0.0, 151.1e-9, 302.2e-9, 453.3e-9, 604.4e-9)
 
 ENABLE = {"supply": SUPPLY, "en_rise": 101.1e-9, "idle_span": 200e-9, "onset_pos": 406.1e-9,
-          "onset_neg": 531.1e-9, "window": 20e-9, "clear": 5e-9}
-ENABLE_HIGH = ((101.1e-9, 301.1e-9), (401.1e-9, 426.1e-9), (526.1e-9, 551.1e-9))
-ENABLE_END = 561.1e-9
+          "onset_neg": 531.1e-9, "onset_margin_pos": 656.1e-9, "onset_margin_neg": 781.1e-9, "window": 20e-9,
+          "clear": 5e-9}
+ENABLE_HIGH = ((101.1e-9, 301.1e-9), (401.1e-9, 426.1e-9), (526.1e-9, 551.1e-9), (651.1e-9, 676.1e-9),
+               (776.1e-9, 801.1e-9))
+ENABLE_END = 811.1e-9
 
-
-def pulses(time, spans, high, low=0.0):
-    """A waveform at low, with a pulse to high over each (start, stop) span and 50 ps edges."""
-    values = np.full_like(time, low)
-    for start, stop in spans:
-        stop = time[-1] + 1 if stop is None else stop
-        rise = np.clip((time - start) / EDGE, 0, 1)
-        fall = np.clip((time - stop) / EDGE, 0, 1)
-        values += (high - low) * (rise - fall)
-    return values
-
-
-def output(time, low_spans):
-    """An output that idles high and is low over each span."""
-    return SUPPLY - pulses(time, low_spans, SUPPLY)
-
-
-def write_schedule(folder, values, drop=()):
-    lines = [f"{name} = {value:.6E}" for name, value in values.items() if name not in drop]
-    (folder / "schedule.txt").write_text("\n".join(lines) + "\n")
-
-
-def write_table(path, time, columns):
-    rows = np.column_stack([time, *columns.values()])
-    np.savetxt(path, rows, fmt="%.8e", header=" ".join(["time", *columns]), comments="")
+# the enable bench's bursts in order, each with the output that a correct decision pulls low
+ENABLE_BURSTS = (("onset_pos", "outp"), ("onset_neg", "outn"), ("onset_margin_pos", "outp"),
+                 ("onset_margin_neg", "outn"))
 
 
 def burst_run(folder, outp=(), outn=(), lp_drop=(0.0, 0.0), resets=RESETS, end=BURST_END):
@@ -198,7 +178,12 @@ def test_output_already_low_at_onset_is_no_decision(tmp_path):
 def test_idle_low_counts_each_output_at_each_onset(tmp_path):
     # OUTN low before the first burst and never cleared, OUTP low from before the second
     folder = burst_run(tmp_path, outp=[(240e-9, None)], outn=[(90e-9, None)])
-    assert figures(folder)["idle_low"] == 3
+    assert figures(folder)["idle_low"] == 4 + 3
+
+
+def test_idle_low_counts_the_margin_onsets(tmp_path):
+    folder = burst_run(tmp_path, outn=[(390e-9, None)])
+    assert figures(folder)["idle_low"] == 2
 
 
 @pytest.mark.parametrize("after, idle_low", [(0.01e-9, 0), (-0.1e-9, 1)])
@@ -206,6 +191,45 @@ def test_idle_low_just_after_and_just_before_onset(tmp_path, after, idle_low):
     # an output crosses VDD/2 half an edge after its fall starts
     folder = burst_run(tmp_path, outp=[decided(BURST["onset_pos"], after)])
     assert figures(folder)["idle_low"] == idle_low
+
+
+# margin amplitude
+
+@pytest.mark.parametrize("positive, negative", [(1e-9, 2.5e-9), (2.5e-9, 1e-9)])
+def test_margin_decision_is_the_slower_sign(tmp_path, positive, negative):
+    folder = burst_run(tmp_path, outp=[decided(BURST["onset_margin_pos"], positive)],
+                       outn=[decided(BURST["onset_margin_neg"], negative)])
+
+    result = figures(folder)
+
+    assert result["polarity_margin_ok"] == 1
+    assert result["decision_margin_pos_ns"] == pytest.approx(positive * 1e9 + 0.025, abs=0.002)
+    assert result["decision_margin_neg_ns"] == pytest.approx(negative * 1e9 + 0.025, abs=0.002)
+    assert result["decision_margin_ns"] == pytest.approx(2.525, abs=0.002)
+
+
+def test_wrong_margin_decision_prints_the_window(tmp_path):
+    folder = burst_run(tmp_path, outp=[decided(BURST["onset_pos"], 1e-9), decided(BURST["onset_margin_neg"], 1e-9)],
+                       outn=[decided(BURST["onset_neg"], 1e-9), decided(BURST["onset_margin_pos"], 1e-9)])
+
+    result = figures(folder)
+
+    assert result["polarity_margin_ok"] == 0
+    assert result["decision_margin_pos_ns"] == result["decision_margin_neg_ns"] == 20
+    assert result["decision_margin_ns"] == 20
+    assert result["polarity_ok"] == 1
+
+
+def test_lost_margin_decision_leaves_the_30mv_figures(tmp_path):
+    folder = burst_run(tmp_path, outp=[decided(BURST["onset_pos"], 1e-9), decided(BURST["onset_margin_pos"], 1e-9)],
+                       outn=[decided(BURST["onset_neg"], 1e-9)])
+
+    result = figures(folder)
+
+    assert result["decision_margin_pos_ns"] == pytest.approx(1.025, abs=0.002)
+    assert result["decision_margin_neg_ns"] == 20
+    assert result["decision_margin_ns"] == 20
+    assert result["decision_ns"] == pytest.approx(1.025, abs=0.002)
 
 
 # latch excursion
@@ -257,11 +281,12 @@ def test_missing_schedule_fails(tmp_path):
         measure.burst_figures(tmp_path)
 
 
-def test_schedule_without_a_value_fails(tmp_path):
+@pytest.mark.parametrize("name", ["onset_neg", "onset_margin_pos"])
+def test_schedule_without_a_value_fails(tmp_path, name):
     burst_run(tmp_path)
-    write_schedule(tmp_path, BURST, drop=("onset_neg",))
+    write_schedule(tmp_path, BURST, drop=(name,))
 
-    with pytest.raises(measure.MeasureError, match="missing onset_neg"):
+    with pytest.raises(measure.MeasureError, match=f"missing {name}"):
         measure.burst_figures(tmp_path)
 
 
@@ -270,7 +295,7 @@ def test_garbled_schedule_line_fails(tmp_path):
     with (tmp_path / "schedule.txt").open("a") as stream:
         stream.write("window = twenty\n")
 
-    with pytest.raises(measure.MeasureError, match=r"schedule.txt:5: expected 'name = number'"):
+    with pytest.raises(measure.MeasureError, match=r"schedule.txt:7: expected 'name = number'"):
         measure.burst_figures(tmp_path)
 
 
@@ -318,14 +343,14 @@ def test_sparse_window_fails(tmp_path):
 
 
 def test_no_reset_after_a_burst_fails(tmp_path):
-    burst_run(tmp_path, resets=(0.0, 151.1e-9))
+    burst_run(tmp_path, resets=RESETS[:-1])
 
     with pytest.raises(measure.MeasureError, match="no reset after the neg burst"):
         measure.burst_figures(tmp_path)
 
 
 def test_reset_inside_the_window_fails(tmp_path):
-    burst_run(tmp_path, resets=(0.0, 111.1e-9, 302.2e-9))
+    burst_run(tmp_path, resets=(0.0, 111.1e-9, *RESETS[2:]))
 
     with pytest.raises(measure.MeasureError, match="inside the decision window"):
         measure.burst_figures(tmp_path)
@@ -389,48 +414,72 @@ def cleared(onset, after, clear_after):
     return (onset + after, onset + 20e-9 + clear_after)
 
 
+def enable_decided(after=(1e-9,) * 4, clear_after=(1e-9,) * 4, skip=()):
+    """Output spans for a correct decision of each enable burst, `after` past its onset, cleared
+    `clear_after` past its EN fall; the bursts named in skip are left undecided."""
+    spans = {"outp": [], "outn": []}
+    for (name, output_name), delay, clear in zip(ENABLE_BURSTS, after, clear_after):
+        if name not in skip:
+            spans[output_name].append(cleared(ENABLE[name], delay, clear))
+    return spans
+
+
 def enable_figures(folder):
     return measure.enable_figures(folder)[0]
 
 
 def test_enable_decisions_cleared_in_time(tmp_path):
-    folder = enable_run(tmp_path, outp=[cleared(ENABLE["onset_pos"], 1e-9, 2e-9)],
-                        outn=[cleared(ENABLE["onset_neg"], 2e-9, 1e-9)])
+    folder = enable_run(tmp_path, **enable_decided(after=(1e-9, 2e-9, 1e-9, 1e-9),
+                                                   clear_after=(2e-9, 1e-9, 1e-9, 1e-9)))
 
     result = enable_figures(folder)
 
     assert result["fires"] == 0
     assert result["clear_ok"] == 1
     assert result["decision_ns"] == pytest.approx(2.025, abs=0.002)
+    assert result["decision_margin_ns"] == pytest.approx(1.025, abs=0.002)
     assert result["clear_ns"] == pytest.approx(2.0, abs=0.002)
 
 
-def test_enable_clear_just_inside_and_just_past_the_limit(tmp_path):
-    for clear_after, expected in ((4.9e-9, 1), (5.1e-9, 0)):
-        folder = tmp_path / f"clear_{expected}"
-        folder.mkdir()
-        enable_run(folder, outp=[cleared(ENABLE["onset_pos"], 1e-9, 1e-9)],
-                   outn=[cleared(ENABLE["onset_neg"], 1e-9, clear_after)])
+@pytest.mark.parametrize("cycle", [1, 3])
+@pytest.mark.parametrize("clear_after, expected", [(4.9e-9, 1), (5.1e-9, 0)])
+def test_enable_clear_just_inside_and_just_past_the_limit(tmp_path, cycle, clear_after, expected):
+    late = [1e-9] * 4
+    late[cycle] = clear_after
+    folder = enable_run(tmp_path, **enable_decided(clear_after=late))
 
-        result = enable_figures(folder)
+    result = enable_figures(folder)
 
-        assert result["clear_ok"] == expected, clear_after
-        assert result["clear_ns"] == pytest.approx(clear_after * 1e9, abs=0.002)
+    assert result["clear_ok"] == expected
+    assert result["clear_ns"] == pytest.approx(clear_after * 1e9, abs=0.002)
 
 
-def test_enable_clear_needs_a_decision(tmp_path):
-    folder = enable_run(tmp_path, outp=[cleared(ENABLE["onset_pos"], 1e-9, 1e-9)])
+@pytest.mark.parametrize("name", ["onset_margin_pos", "onset_margin_neg"])
+def test_enable_clear_needs_a_margin_decision(tmp_path, name):
+    folder = enable_run(tmp_path, **enable_decided(skip=(name,)))
 
     result = enable_figures(folder)
 
     assert result["clear_ok"] == 0
+    assert result["decision_margin_ns"] == 20
+    assert result["decision_ns"] == pytest.approx(1.025, abs=0.002)
+
+
+@pytest.mark.parametrize("name", ["onset_pos", "onset_neg"])
+def test_enable_30mv_cycle_without_a_decision_still_clears(tmp_path, name):
+    folder = enable_run(tmp_path, **enable_decided(skip=(name,)))
+
+    result = enable_figures(folder)
+
+    assert result["clear_ok"] == 1
     assert result["decision_ns"] == 20
-    assert result["decision_pos_ns"] == pytest.approx(1.025, abs=0.002)
+    assert result["decision_margin_ns"] == pytest.approx(1.025, abs=0.002)
 
 
 def test_enable_output_never_cleared_counts_the_whole_span(tmp_path):
-    onset = ENABLE["onset_pos"]
-    folder = enable_run(tmp_path, outp=[(onset + 1e-9, 530e-9)], outn=[cleared(ENABLE["onset_neg"], 1e-9, 1e-9)])
+    spans = enable_decided(skip=("onset_pos",))
+    spans["outp"].append((ENABLE["onset_pos"] + 1e-9, 530e-9))
+    folder = enable_run(tmp_path, **spans)
 
     result = enable_figures(folder)
 
@@ -438,26 +487,39 @@ def test_enable_output_never_cleared_counts_the_whole_span(tmp_path):
     assert result["clear_ns"] == pytest.approx(100.0, abs=0.002)
 
 
-def test_enable_wrong_output_falling_too_is_no_decision(tmp_path):
-    onset = ENABLE["onset_pos"]
-    folder = enable_run(tmp_path, outp=[cleared(onset, 1e-9, 1e-9)],
-                        outn=[cleared(onset, 1.5e-9, 1e-9), cleared(ENABLE["onset_neg"], 1e-9, 1e-9)])
+@pytest.mark.parametrize("name, clear_ok", [("onset_pos", 1), ("onset_margin_pos", 0)])
+def test_enable_wrong_output_falling_too_is_no_decision(tmp_path, name, clear_ok):
+    # the wrong output falls half a nanosecond after the correct one and clears with it
+    spans = enable_decided()
+    spans["outn"].append(cleared(ENABLE[name], 1.5e-9, 1e-9))
+    folder = enable_run(tmp_path, **spans)
 
     result = enable_figures(folder)
 
-    assert result["decision_pos_ns"] == 20
-    assert result["decision_ns"] == 20
-    assert result["clear_ok"] == 0
+    assert result[f"decision_{name[len('onset_'):]}_ns"] == 20
+    assert result["clear_ok"] == clear_ok
 
 
-def test_enable_slower_sign_picked_in_both_orders(tmp_path):
-    for first, second in ((1e-9, 2.5e-9), (2.5e-9, 1e-9)):
-        folder = tmp_path / f"order_{first}"
-        folder.mkdir()
-        enable_run(folder, outp=[cleared(ENABLE["onset_pos"], first, 1e-9)],
-                   outn=[cleared(ENABLE["onset_neg"], second, 1e-9)])
+@pytest.mark.parametrize("positive, negative", [(1e-9, 2.5e-9), (2.5e-9, 1e-9)])
+def test_enable_slower_sign_picked_in_both_orders(tmp_path, positive, negative):
+    folder = enable_run(tmp_path, **enable_decided(after=(positive, negative, 1e-9, 1e-9)))
 
-        assert enable_figures(folder)["decision_ns"] == pytest.approx(2.525, abs=0.002)
+    result = enable_figures(folder)
+
+    assert result["decision_ns"] == pytest.approx(2.525, abs=0.002)
+    assert result["decision_margin_ns"] == pytest.approx(1.025, abs=0.002)
+
+
+@pytest.mark.parametrize("positive, negative", [(1e-9, 2.5e-9), (2.5e-9, 1e-9)])
+def test_enable_slower_margin_sign_picked_in_both_orders(tmp_path, positive, negative):
+    folder = enable_run(tmp_path, **enable_decided(after=(1e-9, 1e-9, positive, negative)))
+
+    result = enable_figures(folder)
+
+    assert result["decision_margin_pos_ns"] == pytest.approx(positive * 1e9 + 0.025, abs=0.002)
+    assert result["decision_margin_neg_ns"] == pytest.approx(negative * 1e9 + 0.025, abs=0.002)
+    assert result["decision_margin_ns"] == pytest.approx(2.525, abs=0.002)
+    assert result["decision_ns"] == pytest.approx(1.025, abs=0.002)
 
 
 def test_enable_counts_an_output_low_when_en_rises_and_every_fall(tmp_path):
@@ -476,7 +538,7 @@ def test_enable_fire_just_past_the_idle_span_is_not_counted(tmp_path):
 
 
 def test_enable_without_an_en_fall_after_a_burst_fails(tmp_path):
-    enable_run(tmp_path, en_high=ENABLE_HIGH[:2] + ((526.1e-9, None),))
+    enable_run(tmp_path, en_high=ENABLE_HIGH[:-1] + ((776.1e-9, None),))
 
     with pytest.raises(measure.MeasureError, match="no EN fall after the neg burst"):
         measure.enable_figures(tmp_path)

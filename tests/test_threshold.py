@@ -511,7 +511,7 @@ def run_burst_bench(folder, netlist, corner, amplitude, checks=BURST_CHECKS):
     shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
     deck = (REPO / "benches" / "burst.sp").read_text()
     deck = deck.replace(".param amplitude=30m", f".param amplitude={amplitude * 1e3:.3f}m")
-    deck = deck.replace(".endc", checks.format(half=corner.vdd / 2) + ".endc")
+    deck = deck.replace(".endc", checks.format(half=corner.vdd / 2) + ".endc").replace("$ROOT", str(REPO))
     title, body = deck.split("\n", 1)
     header = [title, *threshold.header(corner, MODELS), f".include {netlist}"]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)

@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from tiara_sizer import (channel, design, false_fire, measure, netlist, parasitics, schematic, servo, threshold,
+from tiara_sizer import (channel, design, false_fire, jitter, measure, netlist, parasitics, schematic, servo, threshold,
                          trigger, trip, trnoise)
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
@@ -279,6 +279,8 @@ def size_trnoise(arguments) -> int:
 BENCH_FIGURES = {
     "burst": lambda folder: measure.burst_figures(folder)[0],
     "enable": lambda folder: measure.enable_figures(folder)[0],
+    "rearm": lambda folder: measure.rearm_figures(folder)[0],
+    "jitter": jitter.figures,
     "false_fire": false_fire.figures,
 }
 

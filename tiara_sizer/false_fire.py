@@ -57,6 +57,23 @@ def trip_level(path, node, output, supply) -> float:
     return sweep.at(node, passes[0])
 
 
+def check_sources(waves, sizing, start, stop):
+    """Refuse a run whose noise sources did not carry the rms that their sized densities set."""
+    for mode in trnoise.MODES:
+        carried = window_rms(waves.time, waves[f"v(noise_{mode})"], start, stop)
+        sized = math.sqrt(2 / 3) * sizing[f"density_{mode}"] / math.sqrt(2 * sizing["step"])
+        if abs(carried / sized - 1) > SOURCE_TOLERANCE:
+            raise measure.MeasureError(f"{waves.path}: the {mode} noise source carried {carried * 1e6:.2f} uV rms, "
+                                       f"not the {sized * 1e6:.2f} uV that its density sets")
+
+
+def read_sizing(folder) -> dict:
+    try:
+        return trnoise.read_report(folder)
+    except trnoise.NoiseError as error:
+        raise measure.MeasureError(str(error)) from None
+
+
 def count_fires(waves, start, stop, supply) -> int:
     """Outputs already low when the window opens, and every fall through VDD/2 inside it."""
     half = supply / 2
@@ -72,10 +89,7 @@ def figures(folder):
     folder = Path(folder)
     schedule = measure.read_schedule(folder / "schedule.txt", SCHEDULE)
     waves = measure.read_waveforms(folder / "false_fire.txt", VECTORS)
-    try:
-        sizing = trnoise.read_report(folder)
-    except trnoise.NoiseError as error:
-        raise measure.MeasureError(str(error)) from None
+    sizing = read_sizing(folder)
     supply, start = schedule["supply"], schedule["open"]
     stop = start + schedule["window"]
     if waves.time[0] > start or waves.time[-1] < stop * (1 - 1e-9):
@@ -87,12 +101,7 @@ def figures(folder):
         raise measure.MeasureError(f"{waves.path}: only {samples} samples in the window")
 
     quiet = start + GATE_EDGE
-    for mode in trnoise.MODES:
-        carried = window_rms(waves.time, waves[f"v(noise_{mode})"], quiet, stop)
-        sized = math.sqrt(2 / 3) * sizing[f"density_{mode}"] / math.sqrt(2 * sizing["step"])
-        if abs(carried / sized - 1) > SOURCE_TOLERANCE:
-            raise measure.MeasureError(f"{waves.path}: the {mode} noise source carried {carried * 1e6:.2f} uV rms, "
-                                       f"not the {sized * 1e6:.2f} uV that its density sets")
+    check_sources(waves, sizing, quiet, stop)
 
     lp, ln = waves["v(xdut.lp)"], waves["v(xdut.ln)"]
     reached = {"diff": window_rms(waves.time, lp - ln, quiet, stop),

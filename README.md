@@ -38,7 +38,7 @@ Sign-off needs the `signoff` command installed on the machine, which runs the ki
 
     signoff run signoff/pulse_detector.toml
 
-Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst, enable and false_fire. The burst, enable and false_fire decks write their waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`, `false_fire`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
+Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst, enable, false_fire, rearm and jitter. Every deck but idle writes its waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`, `false_fire`, `rearm`, `jitter`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. The decks share the unit burst (benches/unit_burst.sp, written by `python3 -m tiara_sizer.burst`), the noise sources of the false-fire and jitter benches (benches/noise_sources.sp and benches/noise_sizing.ngs), and the margin amplitude of 850 mV (benches/margin_amplitude.sp), the burst amplitude at which the detector is known to decide, which the rows that test re-arm, enable and the spread of decision times use. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
 
 The false_fire deck runs .noise from a differential and a common-mode source to the latch nodes, then calls `tiara-sizer trnoise --step S` in its run folder. That command reads the four spectra, sizes the deck's two trnoise sources so that the transient noise at the latch nodes equals what .noise predicts there, and writes an ngspice script that the deck sources before its 2 us transient. The signoff configuration also plants the halved-damping fault (tests/faults/halved_damping.py, a deliberate test bug applied to a copy of the built layout), which the false_fire row must catch.
 
