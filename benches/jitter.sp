@@ -1,11 +1,11 @@
 * pulse detector jitter: 20 positive bursts at 30 mV, then 20 at the margin amplitude, each reset 20 ns after its onset, with the false-fire bench's noise
 .param amplitude=30m
 .include $ROOT/benches/margin_amplitude.sp
-.param settle=100n count=20 lead=20n window=20n rest=20n step=0.2n pulse=1n edge=50p
+.param settle=100n count=20 lead=10n window=20n rest=10n step=0.2n pulse=1n edge=50p
 
-* The noise opens after the settling and runs for 20 ns before the first burst, several times the
-* latch nodes' memory. Each burst is reset at the end of its window and followed by 20 ns of rest.
-* The amplitude steps to the margin amplitude halfway through the rest after burst 20.
+* The noise opens 10 ns before the first burst and runs to the end. Each burst is reset at the end of
+* its window and followed by 10 ns of rest, and the amplitude steps to the margin amplitude halfway
+* through the rest after burst 20.
 .param open={settle + pulse + 2*edge}
 .param onset={open + lead}
 .param period={window + pulse + 2*edge + rest}

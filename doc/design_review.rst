@@ -208,3 +208,25 @@ Found by an AC run of single devices with the kit's quasi-static and non-quasi-s
      - high
      - Every device that the burst drives before the decision is short enough that both models agree within 10% in the real part of the transadmittance at 1.5 GHz, at its own idle bias and at ss_hot.
      - tests/test_channel.py: test_the_signal_path_meets_the_rule_at_ss_hot (attempt 3 passes, the first cut and attempts 1 and 2 stand as listed misses), test_a_short_channel_passes_and_a_longer_one_fails and test_quasi_static_y21_against_the_gm_of_an_operating_point. The command is ``tiara-sizer channel``. The study's choice ranks the attempts with ``tiara-sizer threshold --nqs`` (tests/test_threshold.py: test_nqs_runs_the_marked_netlist, tests/test_netlist.py: test_rfmode_marks_the_named_devices_and_leaves_the_rest).
+
+Sixth round: the chosen detector's benches
+------------------------------------------
+
+One reviewer who had no part in them read the plan's sections on the chosen detector, its equations and search, the benches that use the margin amplitude, the wrong-length fault and the rows out of reach. Of its findings, this one concerns the benches. The others (34, 35, 36 and 38) come with the equations, the sizing and the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The re-arm rows could not fail. While RST is high the latch nodes sit at VDD, within the old 20 mV of their idle levels, so the re-arm time was the reset's own pull, and a second burst at 1.26 times the ss_hot threshold passes even if the latch comes back a quarter less sensitive.
+     - high
+     - The re-arm time counts only after RST has fallen, until each latch node is within 1 mV of idle, LP - LN within 0.5 mV of its idle difference, the trigger nodes within 20 mV and the damping bias within 1 mV. second_ok also asks for the decision time within 10% of the same burst's from idle.
+     - The rearm bench on the extracted netlist (rows rearm_time and rearm_second_burst, pulse_detector.rst, "Re-arm"). tests/test_rearm.py: test_rearm_time_just_inside_and_just_past_10ns, test_node_just_inside_its_band_keeps_the_rearm_time and test_node_just_past_its_band_at_the_span_end_prints_the_span for each tolerance, test_rearm_time_is_never_shorter_than_the_reset_pulse, test_second_decision_against_the_one_from_idle and test_undecided_first_burst_prints_the_span. tests/test_rearm_ngspice.py against ngspice's own measures.
+
+Two minor points of the same round are covered here too. The decision 5 ns after EN rises is measured at the margin amplitude as well, in the project's row enable_decision_time_margin, and enable_clear now clears a decision at the margin amplitude. The burst bench ran at 850 mV at every corner and in the 30 samples on the extracted netlist before any row relied on it, and every run decided both signs (pulse_detector.rst, "The margin amplitude").

@@ -81,14 +81,18 @@ Every testbench starts with a 1 ns RST pulse and 100 ns of settling, feeds the b
 Bench       What it does
 ==========  ==================================================================================================
 idle        averages the supply current over 100 ns with EN high and no input
-burst       a positive 1 ns, 1.5 GHz burst of 30 mV peak, a reset 50 ns after its onset, 100 ns of settling, then a negative burst and its reset
-enable      EN low for 100 ns, then 200 ns of EN high with no input, then two EN cycles that each hold a burst 5 ns after EN rises and drop EN 20 ns after its onset
+burst       a positive 1 ns, 1.5 GHz burst of 30 mV peak, a reset 50 ns after its onset, 100 ns of settling, then a negative burst and its reset, then the same pair at the margin amplitude
+enable      EN low for 100 ns, then 200 ns of EN high with no input, then four EN cycles that each hold a burst 5 ns after EN rises and drop EN 20 ns after its onset, one of each sign at 30 mV and then at the margin amplitude
 false_fire  2 us with no burst and with trnoise sized from .noise at the latch nodes, after a reset that re-arms the latch from both decisions held
+rearm       after 200 ns of settling, a negative burst at the margin amplitude and one at 30 mV from idle, then a positive burst at the margin amplitude reset 5 ns after its onset and 100 ns of quiet, then twice a positive burst reset 5 ns after its onset and a negative burst 10 ns after that reset, at the margin amplitude and at 30 mV
+jitter      20 positive bursts at 30 mV and then 20 at the margin amplitude, 31.1 ns apart, each reset 20 ns after its onset, with the false-fire bench's noise sources
 ==========  ==================================================================================================
 
-The burst and enable decks write their waveforms and their own timing into the run folder, and ``tiara-sizer measure`` (tiara_sizer/measure.py) reads them after each run and prints the figures. A decision is the correct output falling through VDD/2 within 20 ns of onset. Polarity needs both outputs high at onset, the correct output below VDD/2 from its fall until the reset, and the other output above VDD/2 from onset to the reset. We hold the reset until 50 ns after onset, which is stricter than the 20 ns that the plan asks for, so that an output which dips and recovers cannot pass. A burst that leaves the correct output high, or one that finds an output already low at onset, prints the 20 ns window as its decision time. The bench also prints the largest rise of the latch difference in the decided sense (LN - LP for a positive burst) during the window, so a miss shows how far the latch moved.
+The margin amplitude is 850 mV, the burst amplitude at which the detector is known to decide. It was fixed once, when the chosen detector was built, at 1.25 times the extracted netlist's 1 ns burst threshold at ss_hot (676.4 mV on commit 96625dd) rounded up to 10 mV, and it does not move. benches/margin_amplitude.sp sets it, and every deck that applies it includes that file. While no 30 mV burst is decided, the rows that test something other than sensitivity (the re-arm, the decision after EN rises, the clearing when EN falls and the spread of decision times) use it, so that they test a decision that exists. The decks also share the unit burst (benches/unit_burst.sp, written by ``python3 -m tiara_sizer.burst``).
 
-The enable bench counts as fires every output that is low when EN rises and every falling edge in the 200 ns after it. Its decision time counts only a decision of the correct polarity that holds until EN falls, and clear_ok needs such a decision and both outputs above VDD/2 within 5 ns of EN falling. These three rows (enable_fires, enable_decision_time, enable_clear) are the project's own, in signoff/pulse_detector.toml.
+Every deck but idle writes its waveforms and its own timing into the run folder, and ``tiara-sizer measure`` (tiara_sizer/measure.py, tiara_sizer/false_fire.py and tiara_sizer/jitter.py) reads them after each run and prints the figures. A decision is the correct output falling through VDD/2 within 20 ns of onset. Polarity needs both outputs high at onset, the correct output below VDD/2 from its fall until the reset, and the other output above VDD/2 from onset to the reset. We hold the reset until 50 ns after onset, which is stricter than the 20 ns that the plan asks for, so that an output which dips and recovers cannot pass. A burst that leaves the correct output high, or one that finds an output already low at onset, prints the 20 ns window as its decision time. The bench also prints the largest rise of the latch difference in the decided sense (LN - LP for a positive burst) during the window, so a miss shows how far the latch moved. The margin pair gives decision_margin_ns, the worse of its two signs, held by the project's rows decision_time_margin (every corner) and decision_time_margin_mismatch (the 30 samples). A wrong or lost decision there prints the window.
+
+The enable bench counts as fires every output that is low when EN rises and every falling edge in the 200 ns after it. Its decision times count only a decision of the correct polarity that holds until EN falls, at 30 mV (decision_ns) and at the margin amplitude (decision_margin_ns). clear_ok needs both outputs above VDD/2 within 5 ns of EN falling in every cycle, and a correct decision before that in the two cycles at the margin amplitude, so the row clears a decision that exists. These four rows (enable_fires, enable_decision_time, enable_decision_time_margin, enable_clear) are the project's own, in signoff/pulse_detector.toml.
 
 The false-fire bench
 ~~~~~~~~~~~~~~~~~~~~
@@ -104,6 +108,32 @@ A fire is an output already at or below VDD/2 when the window opens, or any fall
 tests/test_trnoise.py holds the sizing to a hand integration of a committed set of spectra (tests/cases/false_fire, with its generator) within 0.5%, which is tight enough to see a missing sinc^4 weight (5.7% in the differential density), a step off by a factor of two either way (2.4% and 4.7%) or a band cut at 1 GHz. tests/test_false_fire_ngspice.py runs the bench at tt on the committed design's schematic, with its window stretched to 4 us so that the spread of the reached rms falls by a factor of 1.4. It checks the reached rms against .noise within 10%, the integrated noise and the falls and rms against ngspice's own integral and measures of the same run, and each trip fall against the 2 us ramp of ``tiara-sizer trip``, whose trip fall comes out 0 to 30 mV larger because the trigger node lags the ramp near its trip.
 
 The burst is a sine drawn as a PWL source with 48 points a period, whose corners are breakpoints for ngspice. Only the burst then takes short steps. In a comparison on the schematic at tt (this deck against one with an exact sine from a B-source and 5 ps steps) the latch excursion agreed within 0.2%, and the run took a fifth of the time that 10 ps steps take. tests/test_burst_ngspice.py compares the measured decision times and latch excursion with ngspice's own ``meas`` of the same run (the first cut at 480 mV and tt, where it decides).
+
+The rearm bench
+~~~~~~~~~~~~~~~
+
+A reset must put the detector back where a burst finds it at idle, and a second burst must not find it slower. The bench resets 5 ns after the onset of a positive burst at the margin amplitude, and ``tiara-sizer measure rearm`` counts from the reset's rising edge (RST through VDD/2) until, after RST has fallen through VDD/2, every condition below holds to the end of a 100 ns span. The idle levels are read at that burst's onset, 200 ns or more after the last reset that followed a decision.
+
+===========  =============================================  =============
+Condition    Holds when                                     Figure
+===========  =============================================  =============
+outputs      OUTP and OUTN above 90% of VDD                 outputs_ns
+latch        LP and LN each within 1 mV of idle             latch_ns
+difference   LP - LN within 0.5 mV of its idle difference   difference_ns
+trigger      TP and TN each within 20 mV of idle            trigger_ns
+bias         VBP within 1 mV of idle                        bias_ns
+===========  =============================================  =============
+
+rearm_ns is the latest of the five. While RST is high the reset holds both latch nodes near VDD, within 20 mV of their idle levels, so the count starts no earlier than RST's fall, and the tolerances are tight enough to fail. The LP - LN band is half the 1.1 mV that a 30 mV burst moves the extracted latch at ss_hot. A first burst that is not decided before the reset prints the span (100 ns), because a detector that never fired has not shown that it re-arms.
+
+A burst of the other sign then comes 10 ns after the reset's rising edge of a second positive burst. second_ok is 1 when that first burst was decided, and the second is decided correctly within 3 ns and no more than 10% slower than the same burst from idle, which the bench applies first, after its settling. The bench repeats the pair with a 30 mV second burst and prints second_ok_30mv beside the row.
+
+tests/test_rearm.py holds each tolerance with a case just inside and one just past it (an output at 91% and 89% of VDD, a latch node 0.9 and 1.1 mV from idle, LP - LN 0.4 and 0.6 mV from its idle difference, TP 19 and 21 mV, VBP 0.9 and 1.1 mV), a re-arm time of 9.9 and 10.1 ns, a run whose conditions all hold while RST is high (the count gives the pulse's 1.05 ns), second decisions 9% and 11% slower than from idle, an undecided first burst, and missing or garbled runs. tests/test_rearm_ngspice.py runs the bench at tt on the committed design's schematic and compares the re-arm time, the second decision and the decision from idle with ngspice's own measures of the same run.
+
+The jitter bench
+~~~~~~~~~~~~~~~~
+
+The jitter bench uses the false-fire bench's noise sources and their sizing (benches/noise_sources.sp and benches/noise_sizing.ngs, shared by both decks). The noise opens 10 ns before the first burst and runs to the end. Each burst is reset at the end of its 20 ns window and followed by 10 ns of rest. ``tiara-sizer measure jitter`` prints the rms of the decision times about their mean, over the 20 bursts at 30 mV (rms_ps, the stretch row decision_jitter) and over the 20 at the margin amplitude (rms_margin_ps). A group with a burst that is not decided correctly prints the window, 20000 ps. It refuses a run whose noise sources did not carry the rms that their densities set, like the false-fire bench. tests/test_jitter.py holds the spread to a hand calculation.
 
 Results
 -------

@@ -86,18 +86,25 @@ def read_waveforms(path, expected, scale="time") -> Waveforms:
     if names != wanted:
         raise MeasureError(f"{path}: header is {' '.join(names) or 'empty'}, expected {' '.join(wanted)}")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(wanted) or not all(NUMBER.fullmatch(field) for field in fields):
-            raise MeasureError(f"{path}:{number}: expected {len(wanted)} numbers, got {line.strip()!r}")
-        rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: only {len(rows)} rows")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
+    # numpy reads a clean table at once; any doubt falls back to the line-by-line reading, which names the line
+    table = None
+    if len(lines) > 1 and all(line.strip() for line in lines[1:]):
+        try:
+            table = np.loadtxt(lines[1:], ndmin=2, comments=None)
+        except ValueError:
+            table = None
+    if table is None or table.shape != (len(lines) - 1, len(wanted)) or not np.all(np.isfinite(table)):
+        rows = []
+        for number, line in enumerate(lines[1:], start=2):
+            fields = line.split()
+            if len(fields) != len(wanted) or not all(NUMBER.fullmatch(field) for field in fields):
+                raise MeasureError(f"{path}:{number}: expected {len(wanted)} numbers, got {line.strip()!r}")
+            rows.append([float(field) for field in fields])
+        table = np.array(rows).reshape(-1, len(wanted))
+        if not np.all(np.isfinite(table)):
+            raise MeasureError(f"{path}: holds a value that is not finite")
+    if len(table) < 2:
+        raise MeasureError(f"{path}: only {len(table)} rows")
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         row = int(np.argmax(np.diff(time) <= 0)) + 3
