@@ -1,12 +1,12 @@
 * pulse detector rearm: the re-arm after a reset 5 ns into a decided burst, and a burst of the other sign 10 ns after that reset
 .param amplitude=30m
 .include $ROOT/benches/margin_amplitude.sp
-.param settle=200n hold=25n window=20n gap=100n span=100n lead=5n spacing=10n pulse=1n edge=50p
+.param settle=200n hold=25n window=20n gap=200n span=100n lead=5n spacing=10n pulse=1n edge=50p
 
 * The damping bias takes up to about 160 ns to come within 1 mV of idle after a reset from both
 * decisions held, which the operating point that the run starts from can hold, and about 50 ns after
-* a reset from one. So the first burst waits 200 ns, and each later part 100 ns or more after the
-* reset before it. The span is the re-arm's window.
+* a reset from one, while LP - LN keeps a slow tail of a few tenths of a millivolt at the cold fast
+* corners. So each part waits 200 ns after the reset before it. The span is the re-arm's window.
 
 * from idle: a negative burst at the margin amplitude, then one at 30 mV, each reset 25 ns after its onset
 .param onset_idle_margin={settle + pulse + 2*edge}

@@ -84,7 +84,7 @@ idle        averages the supply current over 100 ns with EN high and no input
 burst       a positive 1 ns, 1.5 GHz burst of 30 mV peak, a reset 50 ns after its onset, 100 ns of settling, then a negative burst and its reset, then the same pair at the margin amplitude
 enable      EN low for 100 ns, then 200 ns of EN high with no input, then four EN cycles that each hold a burst 5 ns after EN rises and drop EN 20 ns after its onset, one of each sign at 30 mV and then at the margin amplitude
 false_fire  2 us with no burst and with trnoise sized from .noise at the latch nodes, after a reset that re-arms the latch from both decisions held
-rearm       after 200 ns of settling, a negative burst at the margin amplitude and one at 30 mV from idle, then a positive burst at the margin amplitude reset 5 ns after its onset and 100 ns of quiet, then twice a positive burst reset 5 ns after its onset and a negative burst 10 ns after that reset, at the margin amplitude and at 30 mV
+rearm       after 200 ns of settling, a negative burst at the margin amplitude and one at 30 mV from idle, then a positive burst at the margin amplitude reset 5 ns after its onset and 300 ns of quiet, then twice a positive burst reset 5 ns after its onset and a negative burst 10 ns after that reset, at the margin amplitude and at 30 mV
 jitter      20 positive bursts at 30 mV and then 20 at the margin amplitude, 31.1 ns apart, each reset 20 ns after its onset, with the false-fire bench's noise sources
 ==========  ==================================================================================================
 
@@ -112,7 +112,7 @@ The burst is a sine drawn as a PWL source with 48 points a period, whose corners
 The rearm bench
 ~~~~~~~~~~~~~~~
 
-A reset must put the detector back where a burst finds it at idle, and a second burst must not find it slower. The bench resets 5 ns after the onset of a positive burst at the margin amplitude, and ``tiara-sizer measure rearm`` counts from the reset's rising edge (RST through VDD/2) until, after RST has fallen through VDD/2, every condition below holds to the end of a 100 ns span. The idle levels are read at that burst's onset, 200 ns or more after the last reset that followed a decision.
+A reset must put the detector back where a burst finds it at idle, and a second burst must not find it slower. The bench resets 5 ns after the onset of a positive burst at the margin amplitude, and ``tiara-sizer measure rearm`` counts from the reset's rising edge (RST through VDD/2) until, after RST has fallen through VDD/2, every condition below holds to the end of a 100 ns span. The idle levels are read at that burst's onset, more than 400 ns after the last reset that followed a decision.
 
 ===========  =============================================  =============
 Condition    Holds when                                     Figure
@@ -158,9 +158,27 @@ The idle current after extraction agrees with the schematic's within 0.8% at eve
 
 In the 30 mismatch samples at tt on the extracted netlist no sample decides either burst, the latch moves by 1.02 to 2.89 mV, and no output is low at a burst's onset. Before the capacitor an output of sample 30 was already low at a burst's onset, after the bench's opening reset. On the schematic, samples 1 to 10 move the latch by 1.85 to 3.23 mV, with no output low at any onset. The extraction draws the kit's mismatch once for each finger of a device, while the schematic draws it once for the device, so the same seed gives other samples of the same distribution, and sample numbers do not pair across the two netlists.
 
-The enable bench finds no fire in the 200 ns after EN rises at any corner on the extracted netlist (on the schematic, the run on commit 96625dd found none either), and no decision at 30 mV, so enable_clear has nothing to clear. The layout's bounding box is 787 um2, against 10000 um2.
+The enable bench finds no fire in the 200 ns after EN rises at any corner on the extracted netlist (on the schematic, the run on commit 96625dd found none either), and no decision at 30 mV. The layout's bounding box is 787 um2, against 10000 um2.
 
-The plan fixes the amplitude of the decision_time_margin row once the chosen detector is built, at 1.25 times its worst-corner burst threshold rounded up to 10 mV. From the extracted netlist's 676.4 mV at ss_hot on commit 96625dd, before the capacitor, that is 850 mV, and it stays there now that the capacitor has lowered that threshold to 655.3 mV. The row itself is not built yet, and signoff/pending says so beside the wrong-length fault that it serves.
+The margin amplitude
+~~~~~~~~~~~~~~~~~~~~
+
+The figures of this section and the next two come from the sign-off run ``signoff run signoff/pulse_detector.toml`` on commit COMMIT (signoff 1.6c), on the extracted netlist. Before any row relied on the margin amplitude, the burst bench ran at 850 mV at every corner and in the 30 samples, because a burst threshold's band need not be monotonic above it. Every run decided both signs with the correct polarity, held until the reset.
+
+=========  ====================  ====================  ============
+Corner     Burst bench (ns)      Enable bench (ns)     EN clear
+           positive, negative    positive, negative    (ns)
+=========  ====================  ====================  ============
+tt         0.522, 0.519          0.528, 0.526          0.48
+ss_hot     1.209, 1.203          1.223, 1.218          0.79
+ss_cold    0.527, 0.524          0.533, 0.530          0.76
+ff_hot     0.567, 0.564          0.572, 0.569          0.38
+ff_cold    0.340, 0.339          0.341, 0.340          0.33
+sf_hot     0.968, 0.959          1.000, 0.991          0.60
+fs_cold    0.379, 0.378          0.381, 0.380          0.41
+=========  ====================  ====================  ============
+
+decision_time_margin is met at every corner, the worst being 1.21 ns at ss_hot, where 850 mV is 1.30 times the extracted threshold. In the 30 samples the margin pair is decided in 0.46 to 0.63 ns (the worse sign 0.47 to 0.63 ns, sample 17 the slowest), so decision_time_margin_mismatch is met too. 5 ns after EN rises the detector decides as fast as in the burst bench, within 32 ps (sf_hot, the largest difference), so enable_decision_time_margin is met, and when EN falls both outputs are high again within 0.79 ns (ss_hot) at every corner, so enable_clear is met on a decision that exists. enable_decision_time at 30 mV stays in signoff/pending.
 
 False fire
 ~~~~~~~~~~
