@@ -163,7 +163,7 @@ The enable bench finds no fire in the 200 ns after EN rises at any corner on the
 The margin amplitude
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section and the next two come from the sign-off run ``signoff run signoff/pulse_detector.toml`` on commit COMMIT (signoff 1.6c), on the extracted netlist. Before any row relied on the margin amplitude, the burst bench ran at 850 mV at every corner and in the 30 samples, because a burst threshold's band need not be monotonic above it. Every run decided both signs with the correct polarity, held until the reset.
+The figures of this section and the next two come from the sign-off run ``signoff run signoff/pulse_detector.toml`` on commit cbaa1fd (signoff 1.6c), on the extracted netlist. Before any row relied on the margin amplitude, the burst bench ran at 850 mV at every corner and in the 30 samples, because a burst threshold's band need not be monotonic above it. Every run decided both signs with the correct polarity, held until the reset.
 
 =========  ====================  ====================  ============
 Corner     Burst bench (ns)      Enable bench (ns)     EN clear
@@ -179,6 +179,48 @@ fs_cold    0.379, 0.378          0.381, 0.380          0.41
 =========  ====================  ====================  ============
 
 decision_time_margin is met at every corner, the worst being 1.21 ns at ss_hot, where 850 mV is 1.30 times the extracted threshold. In the 30 samples the margin pair is decided in 0.46 to 0.63 ns (the worse sign 0.47 to 0.63 ns, sample 17 the slowest), so decision_time_margin_mismatch is met too. 5 ns after EN rises the detector decides as fast as in the burst bench, within 32 ps (sf_hot, the largest difference), so enable_decision_time_margin is met, and when EN falls both outputs are high again within 0.79 ns (ss_hot) at every corner, so enable_clear is met on a decision that exists. enable_decision_time at 30 mV stays in signoff/pending.
+
+Re-arm
+~~~~~~
+
+The detector re-arms in 35.5 ns (ff_hot) to 48.4 ns (ss_cold), against the 10 ns of rearm_time, so that row stays in signoff/pending. The outputs are above 90% of VDD as soon as RST has fallen, 1.05 ns after its rising edge, the trigger nodes are back within 20 mV by 3.5 ns and the latch nodes within 1 mV by 7.6 ns. What takes longer is the damping bias, and at the cold fast corners the latch's difference. Times are in ns from the reset's rising edge, and the last column gives the second burst's decision time beside the same burst's from idle.
+
+=========  =======  =======  ======  ==========  =======  =====  ==============
+Corner     Re-arm   Outputs  Latch   Difference  Trigger  Bias   Second burst,
+                                                                 from idle
+=========  =======  =======  ======  ==========  =======  =====  ==============
+tt         41.0     1.05     4.4     9.6         1.6      41.0   0.518, 0.520
+ss_hot     43.5     1.05     7.5     1.1         1.9      43.5   1.201, 1.206
+ss_cold    48.4     1.05     7.6     1.1         2.0      48.4   0.523, 0.525
+ff_hot     35.5     1.05     3.0     13.6        3.0      35.5   0.562, 0.565
+ff_cold    42.4     1.05     6.5     42.4        1.1      35.4   0.338, 0.340
+sf_hot     43.3     1.05     6.1     1.1         3.5      43.3   0.958, 0.964
+fs_cold    44.3     1.05     2.2     44.3        1.1      36.9   0.377, 0.378
+=========  =======  =======  ======  ==========  =======  =====  ==============
+
+At the reset's rising edge VBP dips by 6.5 to 8.9 mV for a fraction of a nanosecond, and 10 ns later it sits 1.8 to 2.4 mV above its idle level, from which it returns with a time constant of about 40 ns (at tt 2.15 mV at 10 ns, 1.02 mV at 40 ns). VBP is the gate of the damping devices, and only the damping mirror's diode on the replica's 0.1 uA pulls it back, against the 80 fF of the capacitor that keeps samples 12 and 30 quiet. Meeting 10 ns needs VBP within 1 mV at 10 ns, so a step two to three times smaller or a recovery about four times faster. At ff_cold and fs_cold LP - LN is still 0.8 mV from its idle difference 10 ns after the reset and 0.5 mV at 40 ns. This change measures the re-arm and does not change the detector.
+
+The burst of the other sign 10 ns after the reset is decided at every corner, 0.3 to 0.6% faster than the same burst from idle, so rearm_second_burst is met. A 30 mV burst in the same place is not decided, as from idle (second_ok_30mv is 0 at every corner).
+
+Jitter
+~~~~~~
+
+No 30 mV burst is decided, so decision_jitter prints the 20 ns window, 20000 ps, at every corner, and the stretch row is unmet. At the margin amplitude every corner decides all 20 bursts. The spread is in ps, the mean in ns.
+
+=========  ======  ===============  ===========
+Corner     30 mV   Margin ampl.     Mean at the
+           (rms)   (rms)            margin ampl.
+=========  ======  ===============  ===========
+tt         20000   27.3             0.537
+ss_hot     20000   37.6             1.205
+ss_cold    20000   12.8             0.521
+ff_hot     20000   22.1             0.568
+ff_cold    20000   4.7              0.343
+sf_hot     20000   64.8             0.943
+fs_cold    20000   5.9              0.380
+=========  ======  ===============  ===========
+
+The spread is largest at ss_hot and sf_hot, where the decision is slowest and the noise densities are highest. trnoise draws afresh on every run, so these figures move from run to run: twelve more runs at sf_hot on the same extracted netlist (plain ngspice, not kept) gave 47.5 to 85.0 ps. One earlier sign-off run, on commit 4bfb82d, lost its sf_hot jitter run to ngspice's "timestep too small" 0.5 ns after a reset, so the stretch row printed "not measured" there. The 24 runs at sf_hot that followed, half of them with ngspice's gear integration, all finished, so the deck keeps the default integration.
 
 False fire
 ~~~~~~~~~~
@@ -230,7 +272,7 @@ fs_cold    140.0, 19.0       322.4, 394.8         29, 95
 
 After the change the dip margin at every corner is within 7 mV of the trip fall of the false-fire table, so the re-arm no longer eats into it. Over the 60 latch nodes of samples 1 to 30 the dip margin is 284.0 mV on average with a spread of 14.6 mV (before: 184 and 91 mV). The least is 234.7 mV (sample 11's LN, 3.4 sigma of the spread below the average), and a node would have to sit 19.4 sigma of the spread below the average to fire in the re-arm (before: 2.0 sigma). In the false-fire bench itself the samples keep 259 to 300 mV of margin, 196 to 284 sigma of each node's noise from .noise.
 
-The cost is time. The capacitor slows VBP's return after the kick: VBP comes within 1 mV of its level 86 to 159 ns after the reset, against 27 to 47 ns before. At fs_cold a slower tail remains: VBP is still 0.4 mV below its final level at 500 ns, and the idle bench, which averages from 100 to 200 ns after its reset, reads 0.869 uA there against 0.857 uA before. A 3 us run of the idle deck at fs_cold (plain ngspice, not kept) reached 0.857 uA and VBP within 3 uV of its level without the capacitor. The rearm row asks for VBP within 1 mV of its own level within 10 ns of the reset, which neither the detector before the change (27 to 47 ns) nor after it meets. The rearm bench is not built yet, and signoff/pending says so.
+The cost is time. The capacitor slows VBP's return after the kick: VBP comes within 1 mV of its level 86 to 159 ns after the reset, against 27 to 47 ns before. At fs_cold a slower tail remains: VBP is still 0.4 mV below its final level at 500 ns, and the idle bench, which averages from 100 to 200 ns after its reset, reads 0.869 uA there against 0.857 uA before. A 3 us run of the idle deck at fs_cold (plain ngspice, not kept) reached 0.857 uA and VBP within 3 uV of its level without the capacitor. The rearm row asks for VBP within 1 mV of its own level within 10 ns of the reset, which neither the detector before the change (27 to 47 ns) nor after it meets. The rearm bench, which resets from one decision held, finds 35.5 to 48.4 ns after the change ("Re-arm" below).
 
 tests/test_rearm_kick_ngspice.py holds the change on the schematic at tt: the idle bench started from both decisions held, with the committed design the kick on VBP is 14.7 mV and the test asks for less than 30 mV, and with the capacitor's line taken out of the same netlist it is 138.7 mV and the test asks for more than 80 mV.
 
@@ -257,5 +299,7 @@ Run time
 --------
 
 The false-fire bench dominates CI. A clean clone of commit 00b8ce2 ran the whole of .ci/run held to two cores (``taskset -c 0,1``) in 42 min 7 s of wall time on this machine, against the 60 minutes that CI may take. The tests took 4 min 26 s, and the sign-off's spec check took 1916 s. Idle, burst and enable take about 210 s of that, as before, which leaves about 92 s of wall time on each core for each of the 37 false-fire runs on the extracted netlist. The faults check took 329 s for the seven false-fire runs on the faulted layout. The sign-off as a whole took about 38 minutes of the run, three more than the 35 minutes that the plan's CI budget gives it, while the whole run stayed 18 minutes inside its 60. Most of a false-fire run is the 2 us transient, in which every 0.2 ns trnoise sample is a breakpoint that ngspice steps up to in four or five steps, 46,000 points in all. With all eight cores, the sign-off alone took 10 min 8 s on commit b46d834.
+
+The rearm and jitter benches and the margin pair of the burst bench add about 6 minutes. A clean clone of commit 8e24db9, before them, ran .ci/run held to two cores in 46 min 25 s (tests 289 s, the spec check 2072 s and the faults check 408 s), and one of commit 4bfb82d, with them, in 51 min 55 s (tests 309 s, spec 2428 s, faults 362 s), while other runs used the remaining six cores. The jitter bench's transient is 1.36 us long with the same 0.2 ns trnoise step, and each of its seven runs took 73 s on average in that run, against 97 s for a false-fire run. The rearm bench's gaps grew from 100 to 200 ns after that run (commit cbaa1fd), which adds about 30 s of simulation over the seven corners (the rearm runs took 15 s each in that run). The sign-off thus takes about 47 of the 60 minutes, against the 35 that the plan's CI budget gives it, and the whole run stays about 8 minutes inside its 60.
 
 An earlier clean clone, of commit 94a1faa (the layout and benches of 96625dd, before the false-fire bench), ran .ci/run on two cores in 6 min 10 s. The threshold runs of the tables above are not part of CI.
