@@ -28,12 +28,13 @@ def source(time, mode, scale):
     return np.where(time < JITTER["open"], 0.0, wave)
 
 
-def jitter_run(folder, times=TIMES_30MV + TIMES_MARGIN, schedule=JITTER, scale=None, report=True):
-    """A jitter run of positive bursts, each decided after its delay in times (None leaves it undecided)."""
+def jitter_run(folder, times=TIMES_30MV + TIMES_MARGIN, schedule=JITTER, scale=None, report=True, without_reset=None):
+    """A jitter run of positive bursts, each decided after its delay in times (None leaves it undecided), with
+    no reset after the burst whose index is without_reset."""
     scale = dict({"diff": 1.0, "common": 1.0}, **(scale or {}))
     time = np.arange(0, JITTER_END + STEP / 2, STEP)
     onsets = [JITTER["onset"] + index * JITTER["period"] for index in range(len(times))]
-    resets = [0.0] + [onset + JITTER["window"] for onset in onsets]
+    resets = [0.0] + [onset + JITTER["window"] for index, onset in enumerate(onsets) if index != without_reset]
     low = [(onset + delay, onset + JITTER["window"] + 0.5e-9)
            for onset, delay in zip(onsets, times) if delay is not None]
     columns = {
@@ -113,3 +114,11 @@ def test_measure_jitter_prints_name_equals_number(tmp_path, capsys):
     assert lines[0].startswith("rms_ps = 163.")
     assert all(re.fullmatch(r"\w+ = " + measure.NUMBER.pattern, line) for line in lines)
     assert "decided_margin = 3" in lines
+
+
+def test_a_missing_reset_is_refused(tmp_path):
+    # the next burst's reset must not stand in for it
+    jitter_run(tmp_path, without_reset=1)
+
+    with pytest.raises(measure.MeasureError, match="no reset after the pos burst"):
+        jitter.figures(tmp_path)

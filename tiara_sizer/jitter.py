@@ -54,7 +54,7 @@ def figures(folder):
         decisions = []
         for index in range(count):
             onset = schedule["onset"] + (group * count + index) * period
-            resets = measure.crossings(waves.time, waves["v(rst)"], half, onset, waves.time[-1], falling=False)
+            resets = measure.crossings(waves.time, waves["v(rst)"], half, onset, onset + period, falling=False)
             decisions.append(measure.decide(waves, "pos", onset, window, supply, resets[0] if resets else None,
                                             "reset"))
         rms_ps, mean_ns = spread_figures(decisions, window * 1e9)

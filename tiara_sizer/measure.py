@@ -206,24 +206,9 @@ def settling_time(time, values, start, stop, band, hold):
     if band <= 0 or hold <= 0 or stop - start <= hold:
         raise MeasureError(f"settling needs a positive band and a hold shorter than the span, "
                            f"got band {band:g}, hold {hold:g}, span {stop - start:g}")
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"the settling span ({start * 1e9:.3f} ns to {stop * 1e9:.3f} ns) is not inside the run")
-    inside = np.nonzero((time > start) & (time < stop))[0]
-    if inside.size < MIN_SAMPLES:
-        raise MeasureError(f"only {inside.size} samples between {start * 1e9:.3f} ns and {stop * 1e9:.3f} ns")
-
     final = _at(time, values, stop)
-    span_time = np.concatenate(([start], time[inside], [stop]))
-    error = np.abs(np.concatenate(([_at(time, values, start)], values[inside], [final])) - final)
-    outside = np.nonzero(error > band)[0]
-    if outside.size == 0:
-        return 0.0
-
-    # last excursion, interpolated to where the error meets the band
-    last = outside[-1]
-    t0, t1 = span_time[last], span_time[last + 1]
-    e0, e1 = error[last], error[last + 1]
-    instant = t0 + (e0 - band) * (t1 - t0) / (e0 - e1)
+    # the error is zero at stop, so the waveform always settles within the span
+    instant = _settled_at(time, np.abs(values - final) - band, start, stop)
     if stop - instant < hold:
         return None
     return float(instant - start)
@@ -359,7 +344,7 @@ def _settled_at(time, excess, start, stop):
     return float(t0 + e0 * (t1 - t0) / (e0 - e1))
 
 
-def _led(waves, sign, onset, reset, half):
+def _decided_before_reset(waves, sign, onset, reset, half):
     """Whether the correct output fell through half between onset and the reset's rising edge and is low there,
     with both outputs high at onset and the other never low."""
     correct, other = ("v(outp)", "v(outn)") if sign == "pos" else ("v(outn)", "v(outp)")
@@ -440,21 +425,19 @@ def rearm_figures(folder):
         if fall >= onset_second:
             raise MeasureError(f"{waves.path}: the reset after the first {name} burst has not fallen when "
                                f"the second comes")
-        lead = _led(waves, "pos", onset, rise, half)
+        lead = _decided_before_reset(waves, "pos", onset, rise, half)
         after, _ = _reset_edges(waves, half, onset_second, f"second {name}", following[f"onset_second_{name}"])
         return lead, decide(waves, "neg", onset_second, window, supply, after, "reset")
 
     idle_margin, idle_small = from_idle("margin"), from_idle("small")
 
     onset = schedule["onset_rearm"]
-    if schedule["onset_first_margin"] < onset + span:
-        raise MeasureError(f"{waves.path}: the next burst comes inside the rearm span")
     rise, fall = _reset_edges(waves, half, onset, "rearm", schedule["onset_first_margin"])
     if fall > rise + span:
         raise MeasureError(f"{waves.path}: the reset after the rearm burst is longer than the span")
     if schedule["onset_first_margin"] < rise + span:
         raise MeasureError(f"{waves.path}: the next burst comes inside the rearm span")
-    first_ok = _led(waves, "pos", onset, rise, half)
+    first_ok = _decided_before_reset(waves, "pos", onset, rise, half)
     settled = rearm_conditions(waves, supply, onset, fall, rise + span)
     times = {name: span_ns if instant is None else (instant - rise) * 1e9 for name, instant in settled.items()}
     rearm_ns = max(times.values()) if first_ok else span_ns
