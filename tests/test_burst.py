@@ -44,7 +44,7 @@ def test_the_train_repeats_the_unit_burst():
     assert "\n".join(burst.pwl_lines()) + "\n+ {period} 0\n+ ) r=0 td={delay}" in train
 
 
-@pytest.mark.parametrize("deck", ["burst.sp", "enable.sp", "rearm.sp", "jitter.sp"])
+@pytest.mark.parametrize("deck", ["burst.sp", "enable.sp", "rearm.sp", "jitter.sp", "powerup.sp"])
 def test_burst_decks_include_the_unit_burst_and_the_margin_amplitude(deck):
     text = (REPO / "benches" / deck).read_text()
 

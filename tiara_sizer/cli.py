@@ -3,8 +3,8 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from tiara_sizer import (channel, design, false_fire, jitter, measure, netlist, parasitics, schematic, servo, threshold,
-                         trigger, trip, trnoise)
+from tiara_sizer import (channel, design, false_fire, jitter, measure, netlist, parasitics, powerup, schematic, servo,
+                         threshold, trigger, trip, trnoise)
 
 DEFAULT_DESIGN = "designs/pulse_detector.toml"
 DEFAULT_LIMITS = "signoff/pulse_detector.limits.toml"
@@ -282,6 +282,8 @@ BENCH_FIGURES = {
     "rearm": lambda folder: measure.rearm_figures(folder)[0],
     "jitter": jitter.figures,
     "false_fire": false_fire.figures,
+    "powerup": powerup.figures,
+    "powerup_reset": powerup.reset_figures,
 }
 
 
