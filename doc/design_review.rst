@@ -230,3 +230,21 @@ One reviewer who had no part in them read the plan's sections on the chosen dete
      - The rearm bench on the extracted netlist (rows rearm_time and rearm_second_burst, pulse_detector.rst, "Re-arm"). tests/test_rearm.py: test_rearm_time_just_inside_and_just_past_10ns, test_node_just_inside_its_band_keeps_the_rearm_time and test_node_just_past_its_band_at_the_span_end_prints_the_span for each tolerance, test_rearm_time_is_never_shorter_than_the_reset_pulse, test_second_decision_against_the_one_from_idle and test_undecided_first_burst_prints_the_span. tests/test_rearm_ngspice.py against ngspice's own measures.
 
 Two minor points of the same round are covered here too. The decision 5 ns after EN rises is measured at the margin amplitude as well, in the project's row enable_decision_time_margin, and enable_clear now clears a decision at the margin amplitude. The burst bench ran at 850 mV at every corner and in the 30 samples on the extracted netlist before any row relied on it, and every run decided both signs (pulse_detector.rst, "The margin amplitude").
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - IBIAS charges the input coupling capacitors for up to 8.7 us after power-up, and a reset before then can be followed by a fire.
+     - high
+     - EN is held low for 15 us after power-up.
+     - The powerup bench (rows powerup_fires, powerup_decision_time_margin).

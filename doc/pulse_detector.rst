@@ -5,6 +5,8 @@ The detector is the burst-triggered latch that the topology study chose (attempt
 
 A damped latch senses the burst. The input pair's drains feed the sources of a cross-coupled NMOS pair and are joined by a source link, so the falling latch node draws both pair currents, and damping PMOS hold both latch nodes near VDD at idle. Each latch node drives the gate of a trigger PMOS whose drain (the trigger node TP or TN) a sink holds near ground. Once a latch node has fallen by about a PMOS threshold, its trigger node rises and switches on a booster that pulls the same latch node to ground, the trigger nodes inhibit each other, and an inverter off the trigger node drives the output low. RST, or EN low, pulls both latch nodes up and both trigger nodes down.
 
+IBIAS also biases INP and INN, through two long NMOS, so after power-up the reference current must first charge the input coupling capacitors to that bias, and until then the damping is weak. EN must therefore be held low for 15 us after the supply starts to rise. With 1 pF per side the inputs come within 5 mV of their bias 8.7 us after the start of a 1 us ramp at ss_cold, the slowest corner, and this time grows in proportion to the coupling capacitance. A reset given before that can be followed by a fire, and without a reset an output can come up low.
+
 Ports
 -----
 
@@ -14,8 +16,8 @@ Port       Direction  Description
 INP, INN   input      RF input, AC-coupled by the stage before, biased inside from IBIAS
 OUTP       output     falls for a burst whose first lobe has INP above INN
 OUTN       output     falls for a burst of the other sign
-RST        input      high clears both outputs and re-arms the latch
-EN         input      high enables the detector, low cuts the pair current and holds the latch in reset
+RST        input      high clears both outputs and re-arms the latch. A reset within 15 us of power-up, before the inputs have charged, can be followed by a fire
+EN         input      high enables the detector, low cuts the pair current and holds the latch in reset. After power-up it must stay low for 15 us (see above)
 IBIAS      input      reference current into the pin, 100 nA nominal
 VDD, VSS   supply     1.2 V nominal
 =========  =========  ==========================================================================
@@ -75,22 +77,24 @@ damping bias's capacitor in a tongue of the NWell beside region D instead       
 Testbenches
 -----------
 
-Every testbench starts with a 1 ns RST pulse and 100 ns of settling, feeds the block from {vdd} and takes IBIAS from the same supply. The source is differential, 1 kOhm per side and AC-coupled through 1 pF per side, and each output carries 5 fF.
+Every testbench but the two power-up benches starts with a 1 ns RST pulse and 100 ns of settling. Each feeds the block from {vdd} and takes IBIAS from the same supply. The source is differential, 1 kOhm per side and AC-coupled through 1 pF per side, and each output carries 5 fF.
 
-==========  ==================================================================================================
-Bench       What it does
-==========  ==================================================================================================
-idle        averages the supply current over 100 ns with EN high and no input
-burst       a positive 1 ns, 1.5 GHz burst of 30 mV peak, a reset 50 ns after its onset, 100 ns of settling, then a negative burst and its reset, then the same pair at the margin amplitude
-enable      EN low for 100 ns, then 200 ns of EN high with no input, then four EN cycles that each hold a burst 5 ns after EN rises and drop EN 20 ns after its onset, one of each sign at 30 mV and then at the margin amplitude
-false_fire  2 us with no burst and with trnoise sized from .noise at the latch nodes, after a reset that re-arms the latch from both decisions held
-rearm       after 200 ns of settling, a negative burst at the margin amplitude and one at 30 mV from idle, then a positive burst at the margin amplitude reset 5 ns after its onset and 300 ns of quiet, then twice a positive burst reset 5 ns after its onset and a negative burst 10 ns after that reset, at the margin amplitude and at 30 mV
-jitter      20 positive bursts at 30 mV and then 20 at the margin amplitude, 31.1 ns apart, each reset 20 ns after its onset, with the false-fire bench's noise sources
-==========  ==================================================================================================
+=============  ==================================================================================================
+Bench          What it does
+=============  ==================================================================================================
+idle           averages the supply current over 100 ns with EN high and no input
+burst          a positive 1 ns, 1.5 GHz burst of 30 mV peak, a reset 50 ns after its onset, 100 ns of settling, then a negative burst and its reset, then the same pair at the margin amplitude
+enable         EN low for 100 ns, then 200 ns of EN high with no input, then four EN cycles that each hold a burst 5 ns after EN rises and drop EN 20 ns after its onset, one of each sign at 30 mV and then at the margin amplitude
+false_fire     2 us with no burst and with trnoise sized from .noise at the latch nodes, after a reset that re-arms the latch from both decisions held
+rearm          after 200 ns of settling, a negative burst at the margin amplitude and one at 30 mV from idle, then a positive burst at the margin amplitude reset 5 ns after its onset and 300 ns of quiet, then twice a positive burst reset 5 ns after its onset and a negative burst 10 ns after that reset, at the margin amplitude and at 30 mV
+powerup        the supply and IBIAS ramped from 0 V in 1 us with EN low, EN raised 15 us after the ramp starts, 2 us with no input, then a burst of each sign at the margin amplitude, each reset 50 ns after its onset
+powerup_reset  the supply, IBIAS and EN ramped together from 0 V in 1 us, a reset 200 ns after the ramp, then 2 us with no input
+jitter         20 positive bursts at 30 mV and then 20 at the margin amplitude, 31.1 ns apart, each reset 20 ns after its onset, with the false-fire bench's noise sources
+=============  ==================================================================================================
 
-The margin amplitude is 850 mV, the burst amplitude at which the detector is known to decide. It was fixed once, when the chosen detector was built, at 1.25 times the extracted netlist's 1 ns burst threshold at ss_hot (676.4 mV on commit 96625dd) rounded up to 10 mV, and it does not move. benches/margin_amplitude.sp sets it, and every deck that applies it includes that file. While no 30 mV burst is decided, the rows that test something other than sensitivity (the re-arm, the decision after EN rises, the clearing when EN falls and the spread of decision times) use it, so that they test a decision that exists. The decks also share the unit burst (benches/unit_burst.sp, written by ``python3 -m tiara_sizer.burst``).
+The margin amplitude is 850 mV, the burst amplitude at which the detector is known to decide. It was fixed once, when the chosen detector was built, at 1.25 times the extracted netlist's 1 ns burst threshold at ss_hot (676.4 mV on commit 96625dd) rounded up to 10 mV, and it does not move. benches/margin_amplitude.sp sets it, and every deck that applies it includes that file. While no 30 mV burst is decided, the rows that test something other than sensitivity (the re-arm, the decision after EN rises, the clearing when EN falls, the decision after power-up and the spread of decision times) use it, so that they test a decision that exists. The decks also share the unit burst (benches/unit_burst.sp, written by ``python3 -m tiara_sizer.burst``).
 
-Every deck but idle writes its waveforms and its own timing into the run folder, and ``tiara-sizer measure`` (tiara_sizer/measure.py, tiara_sizer/false_fire.py and tiara_sizer/jitter.py) reads them after each run and prints the figures. A decision is the correct output falling through VDD/2 within 20 ns of onset. Polarity needs both outputs high at onset, the correct output below VDD/2 from its fall until the reset, and the other output above VDD/2 from onset to the reset. We hold the reset until 50 ns after onset, which is stricter than the 20 ns that the plan asks for, so that an output which dips and recovers cannot pass. A burst that leaves the correct output high, or one that finds an output already low at onset, prints the 20 ns window as its decision time. The bench also prints the largest rise of the latch difference in the decided sense (LN - LP for a positive burst) during the window, so a miss shows how far the latch moved. The margin pair gives decision_margin_ns, the worse of its two signs, held by the project's rows decision_time_margin (every corner) and decision_time_margin_mismatch (the 30 samples). A wrong or lost decision there prints the window.
+Every deck but idle writes its waveforms and its own timing into the run folder, and ``tiara-sizer measure`` (tiara_sizer/measure.py, tiara_sizer/false_fire.py, tiara_sizer/jitter.py and tiara_sizer/powerup.py) reads them after each run and prints the figures. A decision is the correct output falling through VDD/2 within 20 ns of onset. Polarity needs both outputs high at onset, the correct output below VDD/2 from its fall until the reset, and the other output above VDD/2 from onset to the reset. We hold the reset until 50 ns after onset, which is stricter than the 20 ns that the plan asks for, so that an output which dips and recovers cannot pass. A burst that leaves the correct output high, or one that finds an output already low at onset, prints the 20 ns window as its decision time. The bench also prints the largest rise of the latch difference in the decided sense (LN - LP for a positive burst) during the window, so a miss shows how far the latch moved. The margin pair gives decision_margin_ns, the worse of its two signs, held by the project's rows decision_time_margin (every corner) and decision_time_margin_mismatch (the 30 samples). A wrong or lost decision there prints the window.
 
 The enable bench counts as fires every output that is low when EN rises and every falling edge in the 200 ns after it. Its decision times count only a decision of the correct polarity that holds until EN falls, at 30 mV (decision_ns) and at the margin amplitude (decision_margin_ns). clear_ok needs both outputs above VDD/2 within 5 ns of EN falling in every cycle, and a correct decision before that in the two cycles at the margin amplitude, so the row clears a decision that exists. These four rows (enable_fires, enable_decision_time, enable_decision_time_margin, enable_clear) are the project's own, in signoff/pulse_detector.toml.
 
@@ -134,6 +138,15 @@ The jitter bench
 ~~~~~~~~~~~~~~~~
 
 The jitter bench uses the false-fire bench's noise sources and their sizing (benches/noise_sources.sp and benches/noise_sizing.ngs, shared by both decks). The noise opens 10 ns before the first burst and runs to the end. Each burst is reset at the end of its 20 ns window and followed by 10 ns of rest. ``tiara-sizer measure jitter`` prints the rms of the decision times about their mean, over the 20 bursts at 30 mV (rms_ps, the stretch row decision_jitter) and over the 20 at the margin amplitude (rms_margin_ps). A group with a burst that is not decided correctly prints the window, 20000 ps. It refuses a run whose noise sources did not carry the rms that their densities set, like the false-fire bench. tests/test_jitter.py holds the spread to a hand calculation.
+
+The power-up benches
+~~~~~~~~~~~~~~~~~~~~
+
+The other benches start from ngspice's operating point, in which the input coupling capacitors already hold their charge. The two power-up benches start from 0 V instead. The supply and the reference current rise together in 1 us, and the source is the one above, with its DC at 0 V. The inputs' bias is read from an operating point at full supply before the transient.
+
+The powerup bench follows the procedure above, with EN low until 15 us after the ramp starts. ``tiara-sizer measure powerup`` prints the time from the start of the ramp until both inputs stay within 5 mV of their bias up to EN's rise (inputs_settled_us, which prints 15 us if they never do), the fires in the 2 us after EN rises, counted as in the enable bench (fires, held by the project's row powerup_fires at 0), and then the worse decision time of a burst of each sign at the margin amplitude (decision_margin_ns, held by powerup_decision_time_margin at 3 ns, which prints the window for a wrong or lost decision). The powerup_reset bench shows what the procedure avoids. EN rises with the supply, and a reset comes 200 ns after the ramp. It prints the outputs already low when the reset comes (low_before_reset), how far the inputs still are from their bias then (inputs_from_bias_mv), the fires in the 2 us after the reset and the time of the first from the reset's fall (first_fire_us, 2 us when there is none). It has no row.
+
+Both decks bound ngspice's step at 2 ns, because most of their 3 to 17 us is quiet, and the bursts' PWL corners still force short steps where the decisions are made. They print their timing with ``print`` at ten digits, because ``echo`` keeps six, which is 10 ps at 17 us. tests/test_powerup.py holds the measures with synthetic runs. tests/test_powerup_ngspice.py runs both benches at tt on the committed design's schematic and compares the settling of the inputs, the two decisions and the first fire after the early reset with ngspice's own measures of the same runs. It also holds the settling to a hand calculation: the reference, ramping with the supply, has delivered I (t - 0.5 us) by the time t, and the test asks that the inputs settle 1.0 to 1.4 times later than that charge reaches 2 pF times their bias, later because the bias diode takes a growing share of IBIAS as the inputs approach it.
 
 Results
 -------

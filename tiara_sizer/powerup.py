@@ -14,6 +14,9 @@ RESET_SCHEDULE = ("bias_inp", "bias_inn", "supply", "ramp", "idle_span")
 # the inputs count as charged once both stay this close to their operating-point bias
 INPUT_BAND = 5e-3
 
+# EN's rise through VDD/2 may lie this far from the schedule's, which gives the start of its edge
+EN_TOLERANCE = 1e-9
+
 
 def input_error(waves, schedule):
     """The larger distance of INP and INN from their bias at the settled operating point, at every sample."""
@@ -36,12 +39,17 @@ def figures(folder):
     supply, window = schedule["supply"], schedule["window"]
     half = supply / 2
 
-    en_rise = schedule["en_rise"]
-    if en_rise <= schedule["ramp"]:
-        raise measure.MeasureError(f"{folder / 'schedule.txt'}: EN rises at {en_rise * 1e6:.3f} us, "
+    if schedule["en_rise"] <= schedule["ramp"]:
+        raise measure.MeasureError(f"{folder / 'schedule.txt'}: EN rises at {schedule['en_rise'] * 1e6:.3f} us, "
                                    f"before the ramp ends")
+    en_rise = measure._first(measure.crossings(waves.time, waves["v(en)"], half, 0.0, waves.time[-1], falling=False))
+    if en_rise is None or abs(en_rise - schedule["en_rise"]) > EN_TOLERANCE:
+        raise measure.MeasureError(f"{waves.path}: EN does not rise at {schedule['en_rise'] * 1e6:.3f} us, "
+                                   f"where the schedule puts it")
+    if np.any(waves["v(en)"][waves.time < en_rise] > half):
+        raise measure.MeasureError(f"{waves.path}: EN is high before the hold ends")
     try:
-        settled = inputs_settled(waves, schedule, en_rise)
+        settled = inputs_settled(waves, schedule, schedule["en_rise"])
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{waves.path}: the inputs' charging: {error}") from None
 
@@ -53,11 +61,17 @@ def figures(folder):
         raise measure.MeasureError(f"{waves.path}: the first burst comes inside the idle span")
     fires = false_fire.count_fires(waves, en_rise, idle_end, supply)
 
+    # each burst's reset, the positive one's whole before the negative burst comes
     decisions = []
-    for onset_name, sign in (("onset_pos", "pos"), ("onset_neg", "neg")):
-        onset = schedule[onset_name]
-        reset = measure._first(measure.crossings(waves.time, waves["v(rst)"], half, onset, waves.time[-1],
-                                                 falling=False))
+    for sign, onset, before in (("pos", schedule["onset_pos"], schedule["onset_neg"]),
+                                ("neg", schedule["onset_neg"], waves.time[-1])):
+        reset = measure._first(measure.crossings(waves.time, waves["v(rst)"], half, onset, before, falling=False))
+        if reset is None:
+            raise measure.MeasureError(f"{waves.path}: no reset after the {sign} burst")
+        if before < waves.time[-1] and not measure.crossings(waves.time, waves["v(rst)"], half, reset, before,
+                                                             falling=True):
+            raise measure.MeasureError(f"{waves.path}: the reset after the {sign} burst has not ended when the "
+                                       f"next burst comes")
         decisions.append(measure.decide(waves, sign, onset, window, supply, reset, "reset"))
     timed = [decision.decision_ns if decision.polarity_ok else window * 1e9 for decision in decisions]
     return {

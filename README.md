@@ -13,8 +13,8 @@ A study of three topologies chose this one, the burst-triggered latch, over the 
 | INP, INN | input | RF input, AC-coupled outside, biased inside from IBIAS |
 | OUTP | output | falls for a burst whose first lobe has INP above INN |
 | OUTN | output | falls for a burst of the other sign |
-| RST | input | high clears both outputs and re-arms the latch |
-| EN | input | high enables the detector, low cuts the pair current and holds the latch in reset |
+| RST | input | high clears both outputs and re-arms the latch. A reset within 15 us of power-up, before IBIAS has charged the input coupling capacitors, can be followed by a fire |
+| EN | input | high enables the detector, low cuts the pair current and holds the latch in reset. After power-up it must stay low for 15 us, while IBIAS charges the input coupling capacitors (8.7 us at ss_cold with 1 pF per side, in proportion to that capacitance), or an output can come up low |
 | IBIAS | input | reference current into the pin, 100 nA nominal |
 | VDD, VSS | supply | 1.2 V nominal |
 
@@ -38,7 +38,7 @@ Sign-off needs the `signoff` command installed on the machine, which runs the ki
 
     signoff run signoff/pulse_detector.toml
 
-Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst, enable, false_fire, rearm and jitter. Every deck but idle writes its waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`, `false_fire`, `rearm`, `jitter`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. The decks share the unit burst (benches/unit_burst.sp, written by `python3 -m tiara_sizer.burst`), the noise sources of the false-fire and jitter benches (benches/noise_sources.sp and benches/noise_sizing.ngs), and the margin amplitude of 850 mV (benches/margin_amplitude.sp), the burst amplitude at which the detector is known to decide, which the rows that test re-arm, enable and the spread of decision times use. A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
+Only a run whose last line is SIGNOFF PASS is signed off. The testbenches are plain ngspice decks: idle, burst, enable, false_fire, rearm, jitter, powerup and powerup_reset. Every deck but idle writes its waveforms into the run folder, and `tiara-sizer measure burst` (or `enable`, `false_fire`, `rearm`, `jitter`, `powerup`, `powerup_reset`) reads them there and prints the figures, as each bench's `post` step in signoff/pulse_detector.toml. The decks share the unit burst (benches/unit_burst.sp, written by `python3 -m tiara_sizer.burst`), the noise sources of the false-fire and jitter benches (benches/noise_sources.sp and benches/noise_sizing.ngs), and the margin amplitude of 850 mV (benches/margin_amplitude.sp), the burst amplitude at which the detector is known to decide, which the rows that test re-arm, enable, power-up and the spread of decision times use. The two power-up decks ramp the supply and IBIAS from 0 V. powerup holds EN low for the 15 us that the EN row asks for and then checks for fires and decisions, and powerup_reset shows the fire that can follow a reset given too early (the stretch row powerup_early_reset_fires). A row that is not met yet is listed with its reason in signoff/pending, and .ci/run prints that list after the sign-off run.
 
 The false_fire deck runs .noise from a differential and a common-mode source to the latch nodes, then calls `tiara-sizer trnoise --step S` in its run folder. That command reads the four spectra, sizes the deck's two trnoise sources so that the transient noise at the latch nodes equals what .noise predicts there, and writes an ngspice script that the deck sources before its 2 us transient. The signoff configuration also plants the halved-damping fault (tests/faults/halved_damping.py, a deliberate test bug applied to a copy of the built layout), which the false_fire row must catch.
 
