@@ -235,6 +235,27 @@ fs_cold    20000   5.9              0.380
 
 The spread is largest at ss_hot and sf_hot, where the decision is slowest and the noise densities are highest. trnoise draws afresh on every run, so these figures move from run to run: twelve more runs at sf_hot on the same extracted netlist (plain ngspice, not kept) gave 47.5 to 85.0 ps. One earlier sign-off run, on commit 4bfb82d, lost its sf_hot jitter run to ngspice's "timestep too small" 0.5 ns after a reset, so the stretch row printed "not measured" there. The 24 runs at sf_hot that followed, half of them with ngspice's gear integration, all finished, so the deck keeps the default integration.
 
+Power-up
+~~~~~~~~
+
+These figures come from ``signoff sim signoff/pulse_detector.toml powerup powerup_reset`` on commit 82e0fb3 (signoff 1.6c), on the extracted netlist. With EN held low for 15 us, no output fires at any corner in the 2 us after EN rises, and the margin pair that follows is decided in 0.34 (ff_cold) to 1.21 ns (ss_hot), within 2 ps of the burst bench's decisions from a settled operating point in the sign-off run on commit 04d5251. So powerup_fires and powerup_decision_time_margin are met. The inputs settle 2.3 us (ff_hot) to 8.7 us (ss_cold) after the ramp starts, which leaves 6.3 us of the hold at the slowest corner. Times of settling and fires are in us from the start of the ramp and from the reset's fall, decisions in ns.
+
+=========  =======  =====  ============  ==============  ===============  =====  ==========
+Corner     Inputs   Fires  Decision,     Early reset:    Inputs from      Fires  First fire
+           settled         pos, neg      outputs low     bias at reset
+                                         before it       (mV)
+=========  =======  =====  ============  ==============  ===============  =====  ==========
+tt         5.67     0      0.523, 0.520  1               149.2            1      0.45
+ss_hot     6.03     0      1.210, 1.204  1               110.7            0      none
+ss_cold    8.66     0      0.527, 0.525  1               272.4            0      none
+ff_hot     2.33     0      0.567, 0.564  2               22.5             0      none
+ff_cold    4.79     0      0.340, 0.339  1               152.1            2      0.77
+sf_hot     5.27     0      0.968, 0.960  2               84.0             0      none
+fs_cold    5.39     0      0.380, 0.379  1               178.9            1      1.46
+=========  =======  =====  ============  ==============  ===============  =====  ==========
+
+Without the hold, at every corner an output is already low 200 ns after the ramp, before any reset, and after the reset an output falls again within 2 us at tt, ff_cold and fs_cold, so the stretch row powerup_early_reset_fires is unmet there. With EN raised 200 ns after the ramp instead of at 15 us (a copy of the powerup deck with hold=1.2u on the same netlist, not kept), outputs fire in the idle span at tt, ff_cold and fs_cold, and the positive margin burst is not decided correctly at those corners and at ss_cold, so both rows fail. A 1 ns ramp in place of the 1 us one (a copy of the deck on the extracted netlist of commit ed261c4, which has the same layout, not kept) gives no fire and the same decisions within 1 ps, with the inputs settled 2.0 to 8.3 us after the ramp. The settling time follows the coupling capacitance. With 0.5, 1 and 2 pF per side it is 2.86, 5.67 and 11.27 us at tt (copies of the deck on the extracted netlist of commit ed261c4, with the hold raised to 30 us for 2 pF, not kept).
+
 False fire
 ~~~~~~~~~~
 
