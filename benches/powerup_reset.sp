@@ -27,7 +27,7 @@ Cloadn outn 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* print keeps ten digits where echo keeps six, and the bursts come 17 us into the run
+* print keeps ten digits where echo keeps six
 set numdgt=10
 op
 let bias_inp = v(inp)

@@ -336,4 +336,6 @@ The false-fire bench dominates CI. A clean clone of commit 00b8ce2 ran the whole
 
 The rearm and jitter benches and the margin pair of the burst bench add about 6 minutes. A clean clone of commit 8e24db9, before them, ran .ci/run held to two cores in 46 min 25 s (tests 289 s, the spec check 2072 s and the faults check 408 s), and one of commit 4bfb82d, with them, in 51 min 55 s (tests 309 s, spec 2428 s, faults 362 s), while other runs used the remaining six cores. The jitter bench's transient is 1.36 us long with the same 0.2 ns trnoise step, and each of its seven runs took 73 s on average in that run, against 97 s for a false-fire run. The rearm bench's gaps grew from 100 to 200 ns after that run (commit cbaa1fd), which adds about 30 s of simulation over the seven corners (the rearm runs took 15 s each in that run). The sign-off thus takes about 47 of the 60 minutes, against the 35 that the plan's CI budget gives it, and the whole run stays about 8 minutes inside its 60.
 
+The power-up benches add little. A clean clone of commit eb47eb7, with them, ran .ci/run held to two cores in 39 min 18 s (tests 230 s, spec 1852 s, faults 264 s), and in it each powerup run took about 10 s and each powerup_reset run about 3 s, so about 45 s of wall time on two cores. Another clean clone used the other six cores for the first 17 minutes of that run and the machine was otherwise idle after that, which is why the run was shorter than the one of commit 4bfb82d, which shared the machine throughout.
+
 An earlier clean clone, of commit 94a1faa (the layout and benches of 96625dd, before the false-fire bench), ran .ci/run on two cores in 6 min 10 s. The threshold runs of the tables above are not part of CI.
