@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 from tiara_sizer import threshold, topology
@@ -51,3 +52,19 @@ def bench_run(deck_name, netlist: Path, folder: Path, corner="tt", edit=lambda t
     lines = [title, *threshold.header(found, simulator.models), f".include {netlist}", body.replace("$ROOT", str(REPO))]
     simulator.run_deck(folder, "\n".join(lines), "run")
     return found
+
+
+def bench_checks(deck_name, netlist: Path, folder: Path, replacements, count, corner="tt"):
+    """bench_run with each (old, new) pair of replacements made in the deck, where old must stand exactly once,
+    and the count 'check_NAME = number' lines that the added measures print, as numbers by name."""
+    def edit(text):
+        for old, new in replacements:
+            assert text.count(old) == 1, old
+            text = text.replace(old, new)
+        return text
+
+    bench_run(deck_name, netlist, folder, corner, edit)
+    log = (folder / "run.log").read_text()
+    checks = {name: float(value) for name, value in re.findall(r"^(check_\w+) = (\S+)$", log, re.MULTILINE)}
+    assert len(checks) == count, log
+    return checks

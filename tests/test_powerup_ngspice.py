@@ -1,8 +1,6 @@
-import re
-
 import pytest
 
-from support import DESIGN, bench_run
+from support import DESIGN, bench_checks
 from tiara_sizer import measure, powerup
 
 # ngspice's own measures beside each deck's control script. The inputs' bias comes from the operating
@@ -36,36 +34,21 @@ echo "check_outn = $&check_outn"
 HALF = ".csparam half={vdd/2}\n"
 
 
-def run_with_checks(work, netlist, deck, replacements, count):
-    def edit(text):
-        for old, new in replacements:
-            assert text.count(old) == 1, old
-            text = text.replace(old, new)
-        return text
-
-    bench_run(deck, netlist, work, edit=edit)
-    log = (work / "run.log").read_text()
-    checks = {name: float(value) for name, value in re.findall(r"^(check_\w+) = (\S+)$", log, re.MULTILINE)}
-    assert len(checks) == count, log
-    return checks
-
-
 @pytest.fixture(scope="module")
 def tt_runs(tmp_path_factory, schematic_netlist):
     """Both power-up benches at tt on the committed design's schematic, with ngspice's measures beside them."""
     work = tmp_path_factory.mktemp("powerup")
     netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
 
-    held = run_with_checks(work / "held", netlist, "powerup.sp",
-                           ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + HALF),
-                            ("\n* long quiet spans", "\n" + BAND + "\n* long quiet spans"),
-                            ("print supply", CHECKS + "print supply")), 4)
-    early = run_with_checks(work / "early", netlist, "powerup_reset.sp",
-                            ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + HALF),
-                             ("print supply", RESET_CHECKS + "print supply")), 3)
-    return held, powerup.figures(work / "held"), measure.read_schedule(work / "held" / "schedule.txt",
-                                                                      powerup.SCHEDULE), early, \
-        powerup.reset_figures(work / "early")
+    held = bench_checks("powerup.sp", netlist, work / "held",
+                        ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + HALF),
+                         ("\n* long quiet spans", "\n" + BAND + "\n* long quiet spans"),
+                         ("print supply", CHECKS + "print supply")), 4)
+    early = bench_checks("powerup_reset.sp", netlist, work / "early",
+                         ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + HALF),
+                          ("print supply", RESET_CHECKS + "print supply")), 3)
+    schedule = measure.read_schedule(work / "held" / "schedule.txt", powerup.SCHEDULE)
+    return held, powerup.figures(work / "held"), schedule, early, powerup.reset_figures(work / "early")
 
 
 def test_the_inputs_settle_when_ngspice_sees_them_cross_into_the_band(tt_runs):

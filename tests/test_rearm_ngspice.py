@@ -1,8 +1,6 @@
-import re
-
 import pytest
 
-from support import DESIGN, bench_run
+from support import DESIGN, bench_checks
 from tiara_sizer import measure
 
 # ngspice's own measures of the rearm run, beside the deck's control script: the reset's edges, the
@@ -31,17 +29,9 @@ def tt_run(tmp_path_factory, schematic_netlist):
     work = tmp_path_factory.mktemp("rearm")
     netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
 
-    def edit(text):
-        for old, new in ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + PARAMETERS),
-                         ("echo \"supply = ", CHECKS + "echo \"supply = ")):
-            assert text.count(old) == 1, old
-            text = text.replace(old, new)
-        return text
-
-    bench_run("rearm.sp", netlist, work / "run", edit=edit)
-    log = (work / "run" / "run.log").read_text()
-    checks = {name: float(value) for name, value in re.findall(r"^(check_\w+) = (\S+)$", log, re.MULTILINE)}
-    assert len(checks) == 4, log
+    checks = bench_checks("rearm.sp", netlist, work / "run",
+                          ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + PARAMETERS),
+                           ("echo \"supply = ", CHECKS + "echo \"supply = ")), 4)
     schedule = measure.read_schedule(work / "run" / "schedule.txt", measure.REARM_SCHEDULE)
     return checks, schedule, measure.rearm_figures(work / "run")[0]
 

@@ -65,14 +65,11 @@ def figures(folder):
     decisions = []
     for sign, onset, before in (("pos", schedule["onset_pos"], schedule["onset_neg"]),
                                 ("neg", schedule["onset_neg"], waves.time[-1])):
-        reset = measure._first(measure.crossings(waves.time, waves["v(rst)"], half, onset, before, falling=False))
-        if reset is None:
-            raise measure.MeasureError(f"{waves.path}: no reset after the {sign} burst")
-        if before < waves.time[-1] and not measure.crossings(waves.time, waves["v(rst)"], half, reset, before,
-                                                             falling=True):
-            raise measure.MeasureError(f"{waves.path}: the reset after the {sign} burst has not ended when the "
+        rise, fall = measure._reset_edges(waves, half, onset, sign, before)
+        if sign == "pos" and fall >= before:
+            raise measure.MeasureError(f"{waves.path}: the reset after the pos burst has not ended when the "
                                        f"next burst comes")
-        decisions.append(measure.decide(waves, sign, onset, window, supply, reset, "reset"))
+        decisions.append(measure.decide(waves, sign, onset, window, supply, rise, "reset"))
     timed = [decision.decision_ns if decision.polarity_ok else window * 1e9 for decision in decisions]
     return {
         "inputs_settled_us": settled * 1e6,
