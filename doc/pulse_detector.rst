@@ -5,6 +5,8 @@ The detector is the burst-triggered latch that the topology study chose (attempt
 
 A damped latch senses the burst. The input pair's drains feed the sources of a cross-coupled NMOS pair and are joined by a source link, so the falling latch node draws both pair currents, and damping PMOS hold both latch nodes near VDD at idle. Each latch node drives the gate of a trigger PMOS whose drain (the trigger node TP or TN) a sink holds near ground. Once a latch node has fallen by about a PMOS threshold, its trigger node rises and switches on a booster that pulls the same latch node to ground, the trigger nodes inhibit each other, and an inverter off the trigger node drives the output low. RST, or EN low, pulls both latch nodes up and both trigger nodes down.
 
+The input pair has no tail current source (its sources reach ground through the enable switch) and idles in weak inversion, so both pair currents follow the inputs' common mode exponentially while the damping current stays fixed. A common-mode step at the inputs can fire an output, so the stage before must hold its output common mode steady while EN is high.
+
 IBIAS also biases INP and INN, through two long NMOS, so after power-up the reference current must first charge the input coupling capacitors to that bias, and until then the damping is weak. EN must therefore be held low for 15 us after the supply starts to rise. With 1 pF per side the inputs come within 5 mV of their bias 8.7 us after the start of a 1 us ramp at ss_cold, the slowest corner, and this time grows in proportion to the coupling capacitance. A reset given before that can be followed by a fire, and without a reset an output can come up low.
 
 Ports
@@ -13,8 +15,8 @@ Ports
 =========  =========  ==========================================================================
 Port       Direction  Description
 =========  =========  ==========================================================================
-INP, INN   input      RF input, AC-coupled by the stage before, biased inside from IBIAS
-OUTP       output     falls for a burst whose first lobe has INP above INN
+INP, INN   input      RF input, AC-coupled by the stage before, biased inside from IBIAS. Its common mode must stay steady while EN is high (see above)
+OUTP       output     falls for a flat-envelope burst (the testbenches' unit burst) whose first lobe has INP above INN. Under a raised-cosine envelope the output of the larger middle lobe falls, or neither does
 OUTN       output     falls for a burst of the other sign
 RST        input      high clears both outputs and re-arms the latch. A reset within 15 us of power-up, before the inputs have charged, can be followed by a fire
 EN         input      high enables the detector, low cuts the pair current and holds the latch in reset. After power-up it must stay low for 15 us (see above)

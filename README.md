@@ -10,8 +10,8 @@ A study of three topologies chose this one, the burst-triggered latch, over the 
 
 | Port | Direction | Description |
 |---|---|---|
-| INP, INN | input | RF input, AC-coupled outside, biased inside from IBIAS |
-| OUTP | output | falls for a burst whose first lobe has INP above INN |
+| INP, INN | input | RF input, AC-coupled outside, biased inside from IBIAS. A common-mode step at the inputs can fire an output, so the stage before must hold its output common mode steady while EN is high |
+| OUTP | output | falls for a flat-envelope burst (the testbenches' unit burst) whose first lobe has INP above INN. Under a raised-cosine envelope the output of the larger middle lobe falls, or neither does |
 | OUTN | output | falls for a burst of the other sign |
 | RST | input | high clears both outputs and re-arms the latch. A reset within 15 us of power-up, before IBIAS has charged the input coupling capacitors, can be followed by a fire |
 | EN | input | high enables the detector, low cuts the pair current and holds the latch in reset. After power-up it must stay low for 15 us, while IBIAS charges the input coupling capacitors (8.7 us at ss_cold with 1 pF per side, in proportion to that capacitance), or an output can come up low |
