@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from support import PDK_ROOT
+from support import DESIGN, PDK_ROOT
 from tiara_sizer import design, schematic
 
 RCFILE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
@@ -47,3 +47,9 @@ def xschem(tmp_path):
 def schematic_netlist():
     """netlist_schematic, for tests and module fixtures that simulate a design's schematic."""
     return netlist_schematic
+
+
+@pytest.fixture(scope="session")
+def design_netlist(tmp_path_factory):
+    """The committed design's schematic netlist, written once for every test that simulates it."""
+    return netlist_schematic(tmp_path_factory.mktemp("design"), DESIGN, "designs/pulse_detector.toml")

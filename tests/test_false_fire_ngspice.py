@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from support import DESIGN, REPO, bench_run
+from support import REPO, bench_run
 from tiara_sizer import false_fire, threshold, trip
 
 # ngspice's own integral of each output's noise, and its measures of the transient, beside the deck's script
@@ -22,10 +22,9 @@ meas tran check_diff_mean avg latch_diff from=101.15n to=$&stop
 
 
 @pytest.fixture(scope="module")
-def tt_run(tmp_path_factory, schematic_netlist):
+def tt_run(tmp_path_factory, design_netlist):
     """The false-fire bench at tt on the committed design's schematic, with ngspice's measures beside it."""
     work = tmp_path_factory.mktemp("false_fire")
-    netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
 
     # the noise runs with ngspice's integrals, in a copy of the deck's sizing script
     sizing = (REPO / "benches" / "noise_sizing.ngs").read_text()
@@ -44,11 +43,11 @@ def tt_run(tmp_path_factory, schematic_netlist):
             text = text.replace(old, new)
         return text
 
-    corner = bench_run("false_fire.sp", netlist, work / "run", edit=edit)
+    corner = bench_run("false_fire.sp", design_netlist, work / "run", edit=edit)
     log = (work / "run" / "run.log").read_text()
     checks = {name: float(value) for name, value in re.findall(r"^(check_\w+)\s*=\s*(\S+)", log, re.MULTILINE)}
     assert len(checks) == 8, log
-    return work, netlist, corner, checks, false_fire.figures(work / "run")
+    return work, design_netlist, corner, checks, false_fire.figures(work / "run")
 
 
 def test_idle_detector_does_not_fire(tt_run):

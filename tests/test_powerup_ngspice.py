@@ -1,6 +1,6 @@
 import pytest
 
-from support import DESIGN, bench_checks
+from support import bench_checks
 from tiara_sizer import measure, powerup
 
 # ngspice's own measures beside each deck's control script. The inputs' bias comes from the operating
@@ -35,16 +35,15 @@ HALF = ".csparam half={vdd/2}\n"
 
 
 @pytest.fixture(scope="module")
-def tt_runs(tmp_path_factory, schematic_netlist):
+def tt_runs(tmp_path_factory, design_netlist):
     """Both power-up benches at tt on the committed design's schematic, with ngspice's measures beside them."""
     work = tmp_path_factory.mktemp("powerup")
-    netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
 
-    held = bench_checks("powerup.sp", netlist, work / "held",
+    held = bench_checks("powerup.sp", design_netlist, work / "held",
                         ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + HALF),
                          ("\n* long quiet spans", "\n" + BAND + "\n* long quiet spans"),
                          ("print supply", CHECKS + "print supply")), 4)
-    early = bench_checks("powerup_reset.sp", netlist, work / "early",
+    early = bench_checks("powerup_reset.sp", design_netlist, work / "early",
                          ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + HALF),
                           ("print supply", RESET_CHECKS + "print supply")), 3)
     schedule = measure.read_schedule(work / "held" / "schedule.txt", powerup.SCHEDULE)

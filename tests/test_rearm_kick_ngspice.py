@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from support import DESIGN, bench_run
+from support import bench_run
 
 # The reset that re-arms the latch from both decisions held lifts the damping bias VBP through the
 # damping devices' drain-gate capacitance. The idle bench from that start, with VBP's peak after the
@@ -31,16 +31,15 @@ def kick(netlist, folder):
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory, schematic_netlist):
+def netlists(tmp_path_factory, design_netlist):
     """The committed design's schematic netlist, and a copy without the damping bias's capacitor."""
     work = tmp_path_factory.mktemp("kick")
-    netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
-    lines = netlist.read_text().splitlines(keepends=True)
+    lines = design_netlist.read_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith("XMdamping_decap ")]
     assert len(kept) == len(lines) - 1
     bare = work / "without_capacitor.spice"
     bare.write_text("".join(kept))
-    return work, netlist, bare
+    return work, design_netlist, bare
 
 
 def test_the_capacitor_holds_the_reset_kick_on_the_damping_bias_small(netlists):

@@ -1,6 +1,6 @@
 import pytest
 
-from support import DESIGN, bench_checks
+from support import bench_checks
 from tiara_sizer import measure
 
 # ngspice's own measures of the rearm run, beside the deck's control script: the reset's edges, the
@@ -24,12 +24,11 @@ PARAMETERS = """\
 
 
 @pytest.fixture(scope="module")
-def tt_run(tmp_path_factory, schematic_netlist):
+def tt_run(tmp_path_factory, design_netlist):
     """The rearm bench at tt on the committed design's schematic, with ngspice's measures beside it."""
     work = tmp_path_factory.mktemp("rearm")
-    netlist = schematic_netlist(work, DESIGN, "designs/pulse_detector.toml")
 
-    checks = bench_checks("rearm.sp", netlist, work / "run",
+    checks = bench_checks("rearm.sp", design_netlist, work / "run",
                           ((".csparam stop={stop}\n", ".csparam stop={stop}\n" + PARAMETERS),
                            ("echo \"supply = ", CHECKS + "echo \"supply = ")), 4)
     schedule = measure.read_schedule(work / "run" / "schedule.txt", measure.REARM_SCHEDULE)
